@@ -1,0 +1,229 @@
+first integrator settling against a copy clocked eight times slower
+.include circuits/integrator1.sp
+.include circuits/integrator2.sp
+
+* TIMING
+* Both copies run the same neutral clocks at full rate, then the measured steps at their own rate.
+* The reference copy runs 7 ns behind, so the two copies share no time point. The run ends after
+* the reference copy's fourth step, the last one that error_pct uses.
+.param period = {1/fclk}
+.param test_ratio = 1
+.param reference_ratio = 8
+.param lead = 2u
+.param neutral = 6
+.param lag = 7n
+.param preset = 0.14
+.param finish = {lag + lead + (neutral + max(4 * reference_ratio, 8 * test_ratio)) * period + 10n}
+.csparam stop_time = {finish}
+.csparam neutral_clocks = {neutral}
+.csparam lead_time = {lead}
+.csparam vrefn_level = {vrefn}
+.csparam preset_level = {preset}
+
+* ONE COPY
+* Steps are taken per side as the input level less the reference level, in the order -0.6, +0.6,
+* -0.3, +0.3, -0.45, +0.45, -0.15 and +0.15 V. A negative step uses q = 1 (positive plate to
+* VREFP), a positive one q = 0. Neutral clocks sample VREFP with q = 1, a step of zero.
+.subckt settling_copy outp outn phi2 params: ratio=1 shift=0
+
+* supply, ramped from zero
+vsupply vdd 0 pwl(0 0 1u {vdd})
+
+* references, 10 ohm and decoupling
+vrefp_source vrefp_supply 0 {vrefp}
+rrefp vrefp_supply vrefp 10
+crefp vrefp 0 1n
+vrefn_source vrefn_supply 0 {vrefn}
+rrefn vrefn_supply vrefn 10
+crefn vrefn 0 1n
+
+* clock, neutral clocks at full rate then the measured ones, 50 ohm and 1 ns edges
+vneutral_clock neutral_clock 0 pulse(0 {vdd} {shift + lead} 1n 1n {period / 2 - 1n} {period} {neutral})
+vmeasured_clock clock_source neutral_clock pulse(0 {vdd} {shift + lead + neutral * period} 1n 1n
++ {ratio * period / 2 - 1n} {ratio * period})
+rclock clock_source clk 50
+
+* positive input, changed 10 ns into the phase 2 before the clock that samples it
+vinput input_source 0 pwl(0 {vrefp}
++ {shift + lead + neutral * period - period / 2 + 10n} {vrefp}
++ {shift + lead + neutral * period - period / 2 + 11n} {vrefp - 0.6}
++ {shift + lead + (neutral + 0.5 * ratio) * period + 10n} {vrefp - 0.6}
++ {shift + lead + (neutral + 0.5 * ratio) * period + 11n} {vrefn + 0.6}
++ {shift + lead + (neutral + 1.5 * ratio) * period + 10n} {vrefn + 0.6}
++ {shift + lead + (neutral + 1.5 * ratio) * period + 11n} {vrefp - 0.3}
++ {shift + lead + (neutral + 2.5 * ratio) * period + 10n} {vrefp - 0.3}
++ {shift + lead + (neutral + 2.5 * ratio) * period + 11n} {vrefn + 0.3}
++ {shift + lead + (neutral + 3.5 * ratio) * period + 10n} {vrefn + 0.3}
++ {shift + lead + (neutral + 3.5 * ratio) * period + 11n} {vrefp - 0.45}
++ {shift + lead + (neutral + 4.5 * ratio) * period + 10n} {vrefp - 0.45}
++ {shift + lead + (neutral + 4.5 * ratio) * period + 11n} {vrefn + 0.45}
++ {shift + lead + (neutral + 5.5 * ratio) * period + 10n} {vrefn + 0.45}
++ {shift + lead + (neutral + 5.5 * ratio) * period + 11n} {vrefp - 0.15}
++ {shift + lead + (neutral + 6.5 * ratio) * period + 10n} {vrefp - 0.15}
++ {shift + lead + (neutral + 6.5 * ratio) * period + 11n} {vrefn + 0.15})
+rinp input_source inp 1k
+binverse inverse_source 0 v = {vrefp + vrefn} - v(input_source)
+rinn inverse_source inn 1k
+
+* bit, changed 10 ns into the phase 1 of its clock as the comparator would
+vbit bit_pattern 0 pwl(0 1
++ {shift + lead + (neutral + ratio) * period + 10n} 1
++ {shift + lead + (neutral + ratio) * period + 11n} 0
++ {shift + lead + (neutral + 2 * ratio) * period + 10n} 0
++ {shift + lead + (neutral + 2 * ratio) * period + 11n} 1
++ {shift + lead + (neutral + 3 * ratio) * period + 10n} 1
++ {shift + lead + (neutral + 3 * ratio) * period + 11n} 0
++ {shift + lead + (neutral + 4 * ratio) * period + 10n} 0
++ {shift + lead + (neutral + 4 * ratio) * period + 11n} 1
++ {shift + lead + (neutral + 5 * ratio) * period + 10n} 1
++ {shift + lead + (neutral + 5 * ratio) * period + 11n} 0
++ {shift + lead + (neutral + 6 * ratio) * period + 10n} 0
++ {shift + lead + (neutral + 6 * ratio) * period + 11n} 1
++ {shift + lead + (neutral + 7 * ratio) * period + 10n} 1
++ {shift + lead + (neutral + 7 * ratio) * period + 11n} 0)
+bbit bit_source 0 v = v(vdd) * v(bit_pattern)
+rbit bit_source q 100
+binverse_bit inverse_bit_source 0 v = v(vdd) * (1 - v(bit_pattern))
+rinverse_bit inverse_bit_source qb 100
+
+* blocks
+xbias vdd 0 ota1_bias vdd cgm_bias
+xclock clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 clock_gen
+xdac q qb phi2d vdd 0 positive_vrefp_b positive_vrefn negative_vrefp_b negative_vrefn dac_drive
+xintegrator inp inn outp outn phi1 phi1b phi1d phi1db phi2 phi2b
++ positive_vrefp_b positive_vrefn negative_vrefp_b negative_vrefn vrefp vrefn ota1_bias vdd 0 integrator1
+
+* second-stage sampling load, its summing node taken as VREFN
+xload_p outp load_plate_p phi1d phi1db vdd 0 output_switch
+xload_n outn load_plate_n phi1d phi1db vdd 0 output_switch
+xload_short load_plate_n load_plate_p phi2d phi2db vdd 0 output_switch
+cload_p load_plate_p load_bottom_p 0.4p
+cload_n load_plate_n load_bottom_n 0.4p
+xload_bottom_p load_bottom_p vrefn phi1 0 stage2_bottom_switch
+xload_bottom_n load_bottom_n vrefn phi1 0 stage2_bottom_switch
+xload_summing_p load_bottom_p vrefn phi2 0 stage2_summing_switch
+xload_summing_n load_bottom_n vrefn phi2 0 stage2_summing_switch
+
+* estimated wire loads as in the modulator
+cphi1 phi1 0 50f ; estimate
+cphi1b phi1b 0 50f ; estimate
+cphi1d phi1d 0 50f ; estimate
+cphi1db phi1db 0 50f ; estimate
+cphi2 phi2 0 50f ; estimate
+cphi2b phi2b 0 50f ; estimate
+cphi2d phi2d 0 50f ; estimate
+cphi2db phi2db 0 50f ; estimate
+cpositive_vrefp_b positive_vrefp_b 0 20f ; estimate
+cpositive_vrefn positive_vrefn 0 20f ; estimate
+cnegative_vrefp_b negative_vrefp_b 0 20f ; estimate
+cnegative_vrefn negative_vrefn 0 20f ; estimate
+.ends settling_copy
+
+* COPIES
+xtest test_outp test_outn test_phi2 settling_copy ratio={test_ratio} shift=0
+xreference reference_outp reference_outn reference_phi2 settling_copy ratio={reference_ratio} shift={lag}
+
+* I1 preset with the summing nodes and sampling plates at their operating levels
+.ic v(test_outp)={0.5 + preset / 2} v(test_outn)={0.5 - preset / 2}
++ v(xtest.xintegrator.ota_inn)=0.2 v(xtest.xintegrator.ota_inp)=0.2
++ v(xtest.xintegrator.bottom_plate_p)=0.2 v(xtest.xintegrator.bottom_plate_n)=0.2
++ v(xtest.xintegrator.input_plate_p)=0.8 v(xtest.xintegrator.input_plate_n)=0.2
+.ic v(reference_outp)={0.5 + preset / 2} v(reference_outn)={0.5 - preset / 2}
++ v(xreference.xintegrator.ota_inn)=0.2 v(xreference.xintegrator.ota_inp)=0.2
++ v(xreference.xintegrator.bottom_plate_p)=0.2 v(xreference.xintegrator.bottom_plate_n)=0.2
++ v(xreference.xintegrator.input_plate_p)=0.8 v(xreference.xintegrator.input_plate_n)=0.2
+
+.save v(test_outp) v(test_outn) v(test_phi2) v(reference_outp) v(reference_outn) v(reference_phi2)
++ v(xtest.vdd) v(xtest.xintegrator.ota_inn) v(xtest.xintegrator.ota_inp)
+
+.control
+option reltol=1e-5 vntol=1e-7
+tran 0.1n $&stop_time 0 0.1n
+
+* levels and waves
+let supply = v(xtest.vdd)
+let vdd_level = supply[length(supply) - 1]
+let edge = 0.9 * vdd_level
+let half = 0.5 * vdd_level
+let test_i1 = v(test_outp) - v(test_outn)
+let reference_i1 = v(reference_outp) - v(reference_outn)
+let test_common = (v(test_outp) + v(test_outn)) / 2
+let test_summing = (v(xtest.xintegrator.ota_inn) + v(xtest.xintegrator.ota_inp)) / 2
+
+* I1 at the end of each phase 2, where phi2 starts to fall, from the last neutral clock on
+let test_samples = vector(9)
+let reference_samples = vector(5)
+let common_worst = 0
+let summing_worst = 0
+let index = 0
+while index < 9
+  let fall = neutral_clocks + 1 + index
+  meas tran test_end when v(test_phi2)=$&edge fall=$&fall td=$&lead_time
+  meas tran test_value find test_i1 at=$&test_end
+  meas tran test_common_value find test_common at=$&test_end
+  meas tran test_summing_value find test_summing at=$&test_end
+  let test_samples[index] = test_value
+  let common_worst = max(common_worst, abs(test_common_value - 0.5))
+  let summing_worst = max(summing_worst, abs(test_summing_value - vrefn_level))
+  if index < 5
+    meas tran reference_end when v(reference_phi2)=$&edge fall=$&fall td=$&lead_time
+    meas tran reference_value find reference_i1 at=$&reference_end
+    let reference_samples[index] = reference_value
+  end
+  let index = index + 1
+end
+
+* integrating phase of the first measured clock
+let rise = neutral_clocks + 1
+let fall = neutral_clocks + 2
+meas tran window trig v(test_phi2) val=$&half rise=$&rise td=$&lead_time targ v(test_phi2) val=$&half fall=$&fall td=$&lead_time
+
+* steps per side, in the order of the input sequence
+let step = vector(8)
+let step[0] = -0.6
+let step[1] = 0.6
+let step[2] = -0.3
+let step[3] = 0.3
+let step[4] = -0.45
+let step[5] = 0.45
+let step[6] = -0.15
+let step[7] = 0.15
+let test_change = test_samples[1,8] - test_samples[0,7]
+let ideal_change = 0.3 * step
+
+* settling error of the 0.6 V and 0.3 V steps against the slow copy
+let reference_change = reference_samples[1,4] - reference_samples[0,3]
+let error = 100 * abs(test_change[0,3] - reference_change) / abs(ideal_change[0,3])
+let error_pct = vecmax(error)
+let reference_gain = mean(reference_change / ideal_change[0,3])
+
+* straight line through the fast copy's charge at both signs, deviation against the 0.6 V step
+let step_mean = mean(step)
+let change_mean = mean(test_change)
+let slope = mean((step - step_mean) * (test_change - change_mean)) / mean((step - step_mean) ^ 2)
+let offset = change_mean - slope * step_mean
+let deviation = abs(test_change - offset - slope * step)
+let charge_nonlinearity_pct = 100 * vecmax(deviation) / abs(slope * 0.6)
+let window_ns = window * 1e9
+let preset = test_samples[0]
+
+* checks of the bench itself
+if abs(preset - preset_level) > 0.03
+  echo "Error: I1 is $&preset V before the first step, not the $&preset_level V preset"
+end
+if common_worst > 0.03
+  echo "Error: the first integrator's output common mode is $&common_worst V off 0.5 V"
+end
+if summing_worst > 0.03
+  echo "Error: the summing nodes are $&summing_worst V off VREFN"
+end
+if abs(reference_gain - 1) > 0.05
+  echo "Error: the slow copy's charge is $&reference_gain of the ideal"
+end
+
+echo "preset_i1_v = $&preset"
+echo "window_ns = $&window_ns"
+echo "error_pct = $&error_pct"
+echo "charge_nonlinearity_pct = $&charge_nonlinearity_pct"
+.endc
+.end

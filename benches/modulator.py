@@ -1,0 +1,190 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+FULL_SCALE = 0.6
+INPUT_FRACTION = 0.25
+CLOCKS = 240
+DISCARDED = 40
+RAMP = 1e-6
+COLUMNS = ("phi1", "bit", "i1", "idd")
+NGSPICE_FAULTS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
+                            r"interrupted due to error|Unable to open|no such vector")
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def deck(header, netlist, clocks, fclk, vicm, vdd, table):
+    period = 1 / fclk
+    stop = RAMP + (clocks + 0.75) * period
+    differential = INPUT_FRACTION * FULL_SCALE
+    return f"""chudsm at {INPUT_FRACTION} of full scale, {clocks} clocks
+.include "{header}"
+.include "{netlist}"
+.include "{ROOT}/circuits/integrator1.sp"
+.include "{ROOT}/circuits/integrator2.sp"
+.include "{ROOT}/circuits/chudsm.sp"
+
+* SUPPLY, RAMPED FROM ZERO
+vsupply vdd 0 pwl(0 0 {RAMP} {vdd})
+
+* REFERENCES, 10 OHM AND DECOUPLING
+vrefp_source vrefp_supply 0 {{vrefp}}
+rrefp vrefp_supply vrefp 10
+crefp vrefp 0 1n
+vrefn_source vrefn_supply 0 {{vrefn}}
+rrefn vrefn_supply vrefn 10
+crefn vrefn 0 1n
+
+* CLOCK, 50 OHM AND 1 NS EDGES
+vclock clock_source 0 pulse(0 {vdd} {RAMP} 1n 1n {period / 2 - 1e-9} {period})
+rclock clock_source clk 50
+
+* INPUT, 1 KOHM PER SIDE
+vinp inp_source 0 {{vicm + {differential / 2}}}
+rinp inp_source inp 1k
+vinn inn_source 0 {{vicm - {differential / 2}}}
+rinn inn_source inn 1k
+
+xdut vdd 0 clk inp inn vrefp vrefn bit chudsm
+cbit bit 0 20f ; next stage input, estimate
+
+.options method=gear reltol=1e-3
+.tran 2n {stop}
+.save v(xdut.phi1) v(bit) v(xdut.i1p) v(xdut.i1n) i(vsupply)
+
+.control
+run
+rusage trantime tranpoints
+let i1 = v(xdut.i1p) - v(xdut.i1n)
+let idd = -i(vsupply)
+wrdata {table} v(xdut.phi1) v(bit) i1 idd
+.endc
+.end
+"""
+
+
+def read_table(path, columns=COLUMNS):
+    """The time and one column per name from an ngspice wrdata file, which repeats time before each vector."""
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise MeasurementError(f"{path} is missing or empty")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number} is not a row of numbers: {line[:80]!r}") from None
+        if len(values) != 2 * len(columns):
+            raise MeasurementError(f"{path}:{number} has {len(values)} numbers, not {2 * len(columns)}")
+        rows.append(values)
+    table = np.array(rows)
+    if len(table) < 2 or not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path} has fewer than two rows or a value that is not finite")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return time, {name: table[:, 2 * index + 1] for index, name in enumerate(columns)}
+
+
+def falling_crossings(time, wave, level):
+    """Times at which the wave falls through the level, by linear interpolation."""
+    above = wave >= level
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (wave[index] - level) / (wave[index] - wave[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def end_of_phase1(time, phi1, vdd, guard):
+    """Sampling instants just before phi1 falls, so the bit and I1 are read at the end of phase 1."""
+    return falling_crossings(time, phi1, vdd / 2) - guard
+
+
+def bits(time, bit, at, vdd):
+    """The bit at each instant, which must be a full logic level there."""
+    level = np.interp(at, time, bit)
+    unsettled = (level > 0.1 * vdd) & (level < 0.9 * vdd)
+    if np.any(unsettled):
+        first = np.nonzero(unsettled)[0][0]
+        raise MeasurementError(f"the bit is {level[first]:.3f} V at {at[first] * 1e9:.1f} ns, not a logic level")
+    return (level > vdd / 2).astype(int)
+
+
+def mean_current(time, current, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasurementError("no supply current samples in the converting window")
+    return np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def measure(time, waves, vdd, clocks, discarded, guard=1e-9):
+    instants = end_of_phase1(time, waves["phi1"], vdd, guard)
+    if len(instants) < clocks:
+        raise MeasurementError(f"phi1 fell {len(instants)} times, fewer than the {clocks} clocks asked for")
+    instants = instants[discarded:clocks]
+    stream = bits(time, waves["bit"], instants, vdd)
+    i1 = np.interp(instants, time, waves["i1"])
+    return {
+        "density": stream.mean(),
+        "ones": int(stream.sum()),
+        "clocks_counted": len(stream),
+        "idd_ua": mean_current(time, waves["idd"], instants[0], instants[-1]) * 1e6,
+        "i1_rms_v": np.sqrt(np.mean(i1 ** 2)),
+        "i1_peak_v": i1[np.argmax(np.abs(i1))],
+    }
+
+
+def simulate(folder, clocks):
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd, fclk, vicm = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VDD", "FCLK", "VICM"))
+    table = folder / "modulator.table"
+    table.unlink(missing_ok=True)
+    path = folder / "modulator.sp"
+    path.write_text(deck(header, netlist, clocks, fclk, vicm, vdd, table))
+    log = folder / "modulator.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or (fault := NGSPICE_FAULTS.search(text)):
+        cause = fault[0] if done.returncode == 0 else f"exit code {done.returncode}"
+        raise MeasurementError(f"ngspice failed ({cause}); see {log}")
+    steps = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
+    seconds = re.search(r"Transient analysis time\s*=\s*([\d.eE+-]+)", text)
+    return vdd, table, steps and int(steps[1]), seconds and float(seconds[1])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--clocks", type=int, default=CLOCKS)
+    parser.add_argument("--discarded", type=int, default=DISCARDED)
+    args = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd, table, steps, seconds = simulate(folder, args.clocks)
+        time, waves = read_table(table)
+        figures = measure(time, waves, vdd, args.clocks, args.discarded)
+    except (MeasurementError, KeyError) as error:
+        print(f"modulator bench failed: {error}", file=sys.stderr)
+        return 1
+    if steps:
+        figures["steps_per_clock"] = steps / args.clocks
+    if steps and seconds:
+        figures["ms_per_step"] = seconds / steps * 1e3
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

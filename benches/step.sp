@@ -1,0 +1,74 @@
+modulator state peaks after a DC input step to 0.7 of full scale
+.include circuits/integrator1.sp
+.include circuits/integrator2.sp
+.include circuits/chudsm.sp
+
+* TIMING
+* The input steps after 20 clocks at zero, once the common mode has settled, and the run goes on
+* for 60 clocks more.
+.param period = {1/fclk}
+.param ramp = 1u
+.param quiet = 20
+.param converting = 60
+.param step_time = {ramp + quiet * period + period / 2 + 10n}
+.param finish = {ramp + (quiet + converting) * period}
+.param differential = {0.7 * (vrefp - vrefn)}
+.csparam step_start = {step_time}
+
+* SUPPLY, RAMPED FROM ZERO
+vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+
+* REFERENCES, 10 OHM AND DECOUPLING
+vrefp_source vrefp_supply 0 {vrefp}
+rrefp vrefp_supply vrefp 10
+crefp vrefp 0 1n
+vrefn_source vrefn_supply 0 {vrefn}
+rrefn vrefn_supply vrefn 10
+crefn vrefn 0 1n
+
+* CLOCK, 50 OHM AND 1 NS EDGES
+vclock clock_source 0 pulse(0 {vdd} {ramp} 1n 1n {period / 2 - 1n} {period})
+rclock clock_source clk 50
+
+* INPUT, 1 KOHM PER SIDE, STEPPED IN A PHASE 2
+vinp inp_source 0 pwl(0 {vicm} {step_time} {vicm} {step_time + 1n} {vicm + differential / 2})
+rinp inp_source inp 1k
+vinn inn_source 0 pwl(0 {vicm} {step_time} {vicm} {step_time + 1n} {vicm - differential / 2})
+rinn inn_source inn 1k
+
+* MODULATOR
+xdut vdd 0 clk inp inn vrefp vrefn bit chudsm
+cbit bit 0 20f ; next stage input, estimate
+
+.tran 0.2n {finish}
+.save v(xdut.i1p) v(xdut.i1n) v(xdut.i2p) v(xdut.i2n) v(bit)
+
+.control
+run
+
+* peaks of the differential states after the step
+let i1 = v(xdut.i1p) - v(xdut.i1n)
+let i2 = v(xdut.i2p) - v(xdut.i2n)
+let i1_common = (v(xdut.i1p) + v(xdut.i1n)) / 2
+let i2_common = (v(xdut.i2p) + v(xdut.i2n)) / 2
+meas tran i1_high max i1 from=$&step_start
+meas tran i1_low min i1 from=$&step_start
+meas tran i2_high max i2 from=$&step_start
+meas tran i2_low min i2 from=$&step_start
+meas tran i1_common_before find i1_common at=$&step_start
+meas tran i2_common_before find i2_common at=$&step_start
+let i1_peak_v = max(abs(i1_high), abs(i1_low))
+let i2_peak_v = max(abs(i2_high), abs(i2_low))
+
+* the step is taken only once both output common modes have settled
+if abs(i1_common_before - 0.5) > 0.03
+  echo "Error: the first integrator's output common mode is $&i1_common_before V at the step"
+end
+if abs(i2_common_before - 0.5) > 0.03
+  echo "Error: the second integrator's output common mode is $&i2_common_before V at the step"
+end
+
+echo "i1_peak_v = $&i1_peak_v"
+echo "i2_peak_v = $&i2_peak_v"
+.endc
+.end

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan of chudsm was reviewed before any circuit was designed, by readers who had only the
+specification and the plan and who worked concrete failing cases through it. Nothing was simulated
+in that review except one short numpy run of the ideal loop. A second reading of the plan added
+cases 11 to 14. Each case is kept below with the fix we made and the test or run that covers it,
+and with the landing that brings that test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The switched-capacitor CMFB leaves its control net with no DC path, so an operating point
+       of the OTA alone drifts to a rail and gain and phase margin are read at a wrong bias.
+     - high
+     - ``ota`` brings out ``cmfb``. Each small-signal bench runs a clocked transient first and then
+       holds ``cmfb`` and the OTA inputs through 1 TΩ at the values found.
+     - ``ota_ac`` and ``ota_loop`` print their output common mode and fail beyond 10 mV of target.
+       The planted fault ``ota_ac_without_hold`` removes the hold and must fail ``ota_gain``.
+       In this landing.
+   * - 2
+     - The settling budget left out the kick of the virtual ground (about 0.42 V on the worst step).
+       At slow_cold the OTA slews for most of the phase and misses 0.1%.
+     - high
+     - OTA1 tail of 90 uA, non-overlap of about 3 ns, phase-2 switches of 500 Ω or less, and
+       slewing counted in the budget.
+     - ``int1_settle`` at every corner with I1 preset, 0.6 V and 0.3 V steps, printing the window.
+       In this landing.
+   * - 3
+     - At 125 C the constant-gm bias raises every Vdsat, and the folded cascode cannot swing the
+       unscaled states.
+     - high
+     - States scaled to s1 = 0.15 and s2 = 0.075, so I1 and I2 stay within about ±0.14 V a side.
+     - ``ota_ac`` prints the gain at ±0.14 V. The ``step`` bench prints the transistor peaks of I1
+       and I2. The model's clip level comes with the model.
+   * - 4
+     - Quantization noise of the ideal loop peaks at 85 to 86 dB, not above 95 dB, so the budget
+       has about 5 dB of margin on 78 dB and the 84 dB stretch is lost.
+     - medium
+     - Cs1 stays 1.5 pF. The stretch row is expected unmet and stays printed.
+     - A unit test of the model. Comes with the model.
+   * - 5
+     - A planted fault with Cs1 as 2 units instead of 6 leaves the model above 78 dB, so it
+       catches nothing.
+     - medium
+     - The model's planted fault is Cd2 drawn as 1 unit instead of 3, which removes the noise
+       shaping.
+     - The fault entry on the ``sndr`` row. Comes with the model.
+   * - 6
+     - At 0.25 of full scale the ideal loop ties at x2 = 0 every 16 clocks, and the two tie
+       decisions give RMS x1 that differ by 10%, so a free-running comparison with the
+       transistors can fail with both sides right.
+     - medium
+     - The agreement figure replays the transistor bit stream from clock 40, started from the
+       transistor I1 there.
+     - Unit tests of the replay. Comes with the model.
+   * - 7
+     - A start-up device that never turns off reads 0% in a start-up figure that compares the bias
+       with its own final value.
+     - medium
+     - The startup bench also prints the start-up current against the core branch, held to 1% by
+       the project row ``startup_injection``.
+     - Planted faults ``startup_disabled`` and ``startup_stuck_on``. In this landing.
+   * - 8
+     - ``int1_settle`` resolves about 0.12 mV a side, below the default tolerances of ngspice.
+     - medium
+     - reltol 1e-5, vntol 1e-7 and maxstep 0.1 ns in that bench.
+     - The project row ``int1_settle_null`` (both copies slow, below 0.01%). In this landing.
+   * - 9
+     - The comparator bench starts its SR latch metastable, so the first resolve time is
+       meaningless.
+     - medium
+     - Each measured ±1 mV strobe follows a ∓50 mV strobe.
+     - The bench prints q before each measured strobe and fails when it is not at the opposite
+       rail. In this landing.
+   * - 10
+     - Whole-modulator transients of 10 to 16 minutes push the sign-off past its 30-minute aim.
+     - medium
+     - The modulator bench runs the transient only, and its ``minutes`` is set from a measurement.
+     - The 24-clock timing run (``make timing``) and the CI wall time, recorded in the run-cost
+       note. In this landing.
+   * - 11
+     - The start-up figure reads its final value from the end of the same ramp, so a bias that
+       never starts at slow_cold reads about 0% and passes.
+     - high
+     - The final value comes from a second run at the same corner started in the conducting
+       state.
+     - ``bias_startup`` at every corner and the planted fault ``startup_disabled``. In this landing.
+   * - 12
+     - Replaying the transistor bit stream makes the agreement figure blind to the second stage,
+       so weak Cd2 switches at slow_cold go unseen.
+     - medium
+     - The replay must also predict each clock's change of I2 from the recorded I1 and bit, and
+       report the worse of the two RMS errors.
+     - Comes with the model. The rule stands in the open item of ``model_agreement``.
+   * - 13
+     - Only OTA1's loop is checked, while OTA2 runs at a third of the current with lighter loads,
+       so its margins can fail unseen.
+     - medium
+     - ``ota_loop`` also runs OTA2 at its own current with its own loads in both phases and reports
+       the worse margin of the two amplifiers.
+     - ``ota_loop_pm`` and ``cmfb_loop_pm``. In this landing.
+   * - 14
+     - The kick drives the virtual ground below VSS, and the phase-1 nMOS switch to VREFN leaks
+       charge that grows with the step. The slow reference copy loses the same charge, so
+       ``int1_settle`` cannot see it.
+     - medium
+     - ``int1_settle`` also measures transferred charge against step size at both signs.
+     - The project row ``int1_charge_linearity`` (0.1% from a line at every corner). Passing the
+       figure to the model comes with the model. In this landing.

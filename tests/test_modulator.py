@@ -1,0 +1,152 @@
+import os
+import stat
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import modulator  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 1 / 5.12e6
+VDD = 1.2
+
+
+def waves(pattern, clocks, i1_phase1=0.1, i1_phase2=0.3, current=100e-6):
+    """A clean run: phi1 high for the first half of each clock, the bit set just after phi1 rises,
+    I1 held during phase 1 and moved during phase 2."""
+    step = PERIOD / 400
+    time = np.arange(0, (clocks + 0.9) * PERIOD, step)
+    position = (time / PERIOD) % 1
+    clock = np.floor(time / PERIOD).astype(int)
+    phi1 = np.where((position > 0.01) & (position < 0.49), VDD, 0.0)
+    pattern = np.asarray(pattern)
+    bit = np.where(pattern[clock % len(pattern)] > 0, VDD, 0.0)
+    bit[position < 0.03] = np.where(pattern[(clock[position < 0.03] - 1) % len(pattern)] > 0, VDD, 0.0)
+    i1 = np.where(position < 0.5, i1_phase1, i1_phase2)
+    idd = np.full_like(time, current)
+    return time, {"phi1": phi1, "bit": bit, "i1": i1, "idd": idd}
+
+
+def write_table(path, time, columns):
+    with open(path, "w") as stream:
+        for index, moment in enumerate(time):
+            stream.write(" ".join(f"{moment:.9e} {columns[name][index]:.9e}" for name in modulator.COLUMNS) + "\n")
+
+
+# DENSITY
+
+def test_density_of_a_known_stream():
+    time, found = waves([1, 1, 0, 1, 0, 1, 1, 0], 96)
+    figures = modulator.measure(time, found, VDD, 96, 16)
+    assert figures["density"] == pytest.approx(0.625, abs=1e-12)
+    assert figures["clocks_counted"] == 80
+
+
+def test_density_is_not_inverted():
+    time, found = waves([1, 0, 0, 0], 48)
+    assert modulator.measure(time, found, VDD, 48, 8)["density"] == pytest.approx(0.25, abs=1e-12)
+
+
+def test_discarded_clocks_are_left_out():
+    pattern = [0] * 8 + [1] * 40
+    time, found = waves(pattern, 48)
+    assert modulator.measure(time, found, VDD, 48, 8)["density"] == pytest.approx(1.0)
+
+
+# SAMPLING EDGE
+
+def test_i1_is_read_at_the_end_of_phase1():
+    time, found = waves([1, 0], 32, i1_phase1=0.1, i1_phase2=0.3)
+    figures = modulator.measure(time, found, VDD, 32, 4)
+    assert figures["i1_rms_v"] == pytest.approx(0.1, rel=1e-6)
+
+
+def test_bit_is_read_after_the_strobe_not_before():
+    pattern = [1, 0, 0, 0]
+    time, found = waves(pattern, 32)
+    bit_levels = modulator.bits(time, found["bit"], modulator.end_of_phase1(time, found["phi1"], VDD, 1e-9), VDD)
+    assert list(bit_levels[:8]) == pattern * 2
+
+
+# SUPPLY CURRENT
+
+@pytest.mark.parametrize("current", [100e-6, 250e-6])
+def test_mean_supply_current(current):
+    time, found = waves([1, 0], 24, current=current)
+    assert modulator.measure(time, found, VDD, 24, 4)["idd_ua"] == pytest.approx(current * 1e6, rel=1e-9)
+
+
+def test_mean_supply_current_weights_time_not_points():
+    time = np.array([0, 1e-9, 2e-9, 10e-9])
+    current = np.array([1e-3, 1e-3, 0.0, 0.0])
+    assert modulator.mean_current(time, current, 0, 10e-9) == pytest.approx(1.5e-3 / 10, rel=1e-9)
+
+
+# PEAK PICKS THE WORST OF BOTH SIGNS
+
+@pytest.mark.parametrize("first, second", [(0.12, -0.05), (-0.05, 0.12), (-0.12, 0.05), (0.05, -0.12)])
+def test_peak_takes_the_larger_magnitude_in_either_order(first, second):
+    time, found = waves([1, 0], 24)
+    position = (time / PERIOD) % 1
+    clock = np.floor(time / PERIOD).astype(int)
+    found["i1"] = np.where(clock % 2 == 0, first, second) * (position < 0.5)
+    peak = modulator.measure(time, found, VDD, 24, 4)["i1_peak_v"]
+    assert peak == (first if abs(first) > abs(second) else second)
+
+
+# BAD INPUT
+
+def test_a_bit_between_levels_fails():
+    time, found = waves([1, 0], 24)
+    found["bit"][:] = VDD / 2
+    with pytest.raises(modulator.MeasurementError, match="not a logic level"):
+        modulator.measure(time, found, VDD, 24, 4)
+
+
+def test_too_few_clocks_fails():
+    time, found = waves([1, 0], 24)
+    with pytest.raises(modulator.MeasurementError, match="fewer than"):
+        modulator.measure(time, found, VDD, 40, 4)
+
+
+def test_table_round_trip(tmp_path):
+    time, found = waves([1, 1, 0], 12)
+    write_table(tmp_path / "run.table", time, found)
+    read_time, read = modulator.read_table(tmp_path / "run.table")
+    assert np.allclose(read_time, time) and np.allclose(read["bit"], found["bit"])
+
+
+@pytest.mark.parametrize("case", ["garbled.table", "short_row.table", "empty.table", "absent.table"])
+def test_a_broken_table_fails(case):
+    with pytest.raises(modulator.MeasurementError):
+        modulator.read_table(CASES / case)
+
+
+def fake_ngspice(folder, body):
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n" + body)
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+
+
+@pytest.fixture
+def bench_environment(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    for name, value in (("HEADER", "header.spice"), ("NETLIST", "cells.spice"), ("DIR", str(tmp_path)),
+                        ("VDD", "1.2"), ("FCLK", "5.12e6"), ("VICM", "0.5")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    return tmp_path
+
+
+@pytest.mark.parametrize("body", ["exit 1\n", "echo 'Error: no such subcircuit'\nexit 0\n", "exit 0\n"])
+def test_a_failed_simulation_fails_the_bench(bench_environment, body):
+    fake_ngspice(bench_environment, body)
+    assert modulator.main(["--clocks", "24", "--discarded", "4"]) == 1
+
+
+def test_a_missing_corner_setting_fails(bench_environment, monkeypatch):
+    fake_ngspice(bench_environment, "exit 0\n")
+    monkeypatch.delenv("SIGNOFF_FCLK")
+    assert modulator.main([]) == 1
