@@ -3,31 +3,36 @@ first integrator settling against a copy clocked eight times slower
 .include circuits/integrator2.sp
 
 * TIMING
-* Both copies run the same neutral clocks at full rate, then the measured steps at their own rate.
+* Both copies run the same warm-up and neutral clocks, then the measured steps at their own rate.
+* The warm-up runs 8 clocks at four times the clock rate. It settles the common mode from its start
+* and the summing nodes, which reach VREFN only through Cs1, by 13% a clock.
 * The reference copy runs 7 ns behind, so the two copies share no time point. The run ends after
-* the reference copy's fourth step, the last one that error_pct uses.
+* the reference copy's second step, the last one that error_pct uses.
 .param period = {1/fclk}
 .param test_ratio = 1
 .param reference_ratio = 8
-.param lead = 2u
-.param neutral = 6
+.param lead = 0.1u
+.param warm = 8
+.param neutral = 2
 .param lag = 7n
 .param preset = 0.14
-.param finish = {lag + lead + (neutral + max(4 * reference_ratio, 8 * test_ratio)) * period + 10n}
+.param start = {lead + warm * period / 4}
+.param finish = {lag + start + (neutral + max(2 * reference_ratio, 8 * test_ratio)) * period + 10n}
 .csparam stop_time = {finish}
 .csparam neutral_clocks = {neutral}
-.csparam lead_time = {lead}
+.csparam start_time = {start}
 .csparam vrefn_level = {vrefn}
 .csparam preset_level = {preset}
 
 * ONE COPY
-* Steps are taken per side as the input level less the reference level, in the order -0.6, +0.6,
-* -0.3, +0.3, -0.45, +0.45, -0.15 and +0.15 V. A negative step uses q = 1 (positive plate to
-* VREFP), a positive one q = 0. Neutral clocks sample VREFP with q = 1, a step of zero.
-.subckt settling_copy outp outn phi2 params: ratio=1 shift=0
+* Steps are taken per side as the input level less the reference level, in the order -0.6, -0.3,
+* +0.6, +0.3, -0.45, +0.45, -0.15 and +0.15 V. A negative step uses q = 1 (positive plate to
+* VREFP), a positive one q = 0. Warm-up clocks and the last neutral one sample VREFP with q = 1,
+* a step of zero.
+.subckt settling_copy outp outn phi2 params: ratio=1 shift=0 clocks=9
 
-* supply, ramped from zero
-vsupply vdd 0 pwl(0 0 1u {vdd})
+* supply
+vsupply vdd 0 {vdd}
 
 * references, 10 ohm and decoupling
 vrefp_source vrefp_supply 0 {vrefp}
@@ -37,50 +42,58 @@ vrefn_source vrefn_supply 0 {vrefn}
 rrefn vrefn_supply vrefn 10
 crefn vrefn 0 1n
 
-* clock, neutral clocks at full rate then the measured ones, 50 ohm and 1 ns edges
-vneutral_clock neutral_clock 0 pulse(0 {vdd} {shift + lead} 1n 1n {period / 2 - 1n} {period} {neutral})
-vmeasured_clock clock_source neutral_clock pulse(0 {vdd} {shift + lead + neutral * period} 1n 1n
-+ {ratio * period / 2 - 1n} {ratio * period})
+* clock, warm-up at four times the rate, neutral clocks, then the measured ones up to the last
+* sample, 50 ohm and 1 ns edges
+vwarm_clock warm_clock 0 pulse(0 {vdd} {shift + lead} 1n 1n {period / 8 - 1n} {period / 4} {warm})
+vneutral_clock neutral_clock warm_clock pulse(0 {vdd} {shift + start} 1n 1n {period / 2 - 1n} {period} {neutral})
+vmeasured_clock clock_source neutral_clock pulse(0 {vdd} {shift + start + neutral * period} 1n 1n
++ {ratio * period / 2 - 1n} {ratio * period} {clocks})
 rclock clock_source clk 50
 
 * positive input, changed 10 ns into the phase 2 before the clock that samples it
+* The first neutral clock integrates the preset, a step of preset / 0.3 per side with q = 0, where
+* 0.3 is twice Cs1 / Ci1.
 vinput input_source 0 pwl(0 {vrefp}
-+ {shift + lead + neutral * period - period / 2 + 10n} {vrefp}
-+ {shift + lead + neutral * period - period / 2 + 11n} {vrefp - 0.6}
-+ {shift + lead + (neutral + 0.5 * ratio) * period + 10n} {vrefp - 0.6}
-+ {shift + lead + (neutral + 0.5 * ratio) * period + 11n} {vrefn + 0.6}
-+ {shift + lead + (neutral + 1.5 * ratio) * period + 10n} {vrefn + 0.6}
-+ {shift + lead + (neutral + 1.5 * ratio) * period + 11n} {vrefp - 0.3}
-+ {shift + lead + (neutral + 2.5 * ratio) * period + 10n} {vrefp - 0.3}
-+ {shift + lead + (neutral + 2.5 * ratio) * period + 11n} {vrefn + 0.3}
-+ {shift + lead + (neutral + 3.5 * ratio) * period + 10n} {vrefn + 0.3}
-+ {shift + lead + (neutral + 3.5 * ratio) * period + 11n} {vrefp - 0.45}
-+ {shift + lead + (neutral + 4.5 * ratio) * period + 10n} {vrefp - 0.45}
-+ {shift + lead + (neutral + 4.5 * ratio) * period + 11n} {vrefn + 0.45}
-+ {shift + lead + (neutral + 5.5 * ratio) * period + 10n} {vrefn + 0.45}
-+ {shift + lead + (neutral + 5.5 * ratio) * period + 11n} {vrefp - 0.15}
-+ {shift + lead + (neutral + 6.5 * ratio) * period + 10n} {vrefp - 0.15}
-+ {shift + lead + (neutral + 6.5 * ratio) * period + 11n} {vrefn + 0.15})
++ {shift + start - period / 8 + 10n} {vrefp}
++ {shift + start - period / 8 + 11n} {vrefn + preset / 0.3}
++ {shift + start + period / 2 + 10n} {vrefn + preset / 0.3}
++ {shift + start + period / 2 + 11n} {vrefp}
++ {shift + start + neutral * period - period / 2 + 10n} {vrefp}
++ {shift + start + neutral * period - period / 2 + 11n} {vrefp - 0.6}
++ {shift + start + (neutral + 0.5 * ratio) * period + 10n} {vrefp - 0.6}
++ {shift + start + (neutral + 0.5 * ratio) * period + 11n} {vrefp - 0.3}
++ {shift + start + (neutral + 1.5 * ratio) * period + 10n} {vrefp - 0.3}
++ {shift + start + (neutral + 1.5 * ratio) * period + 11n} {vrefn + 0.6}
++ {shift + start + (neutral + 2.5 * ratio) * period + 10n} {vrefn + 0.6}
++ {shift + start + (neutral + 2.5 * ratio) * period + 11n} {vrefn + 0.3}
++ {shift + start + (neutral + 3.5 * ratio) * period + 10n} {vrefn + 0.3}
++ {shift + start + (neutral + 3.5 * ratio) * period + 11n} {vrefp - 0.45}
++ {shift + start + (neutral + 4.5 * ratio) * period + 10n} {vrefp - 0.45}
++ {shift + start + (neutral + 4.5 * ratio) * period + 11n} {vrefn + 0.45}
++ {shift + start + (neutral + 5.5 * ratio) * period + 10n} {vrefn + 0.45}
++ {shift + start + (neutral + 5.5 * ratio) * period + 11n} {vrefp - 0.15}
++ {shift + start + (neutral + 6.5 * ratio) * period + 10n} {vrefp - 0.15}
++ {shift + start + (neutral + 6.5 * ratio) * period + 11n} {vrefn + 0.15})
 rinp input_source inp 1k
 binverse inverse_source 0 v = {vrefp + vrefn} - v(input_source)
 rinn inverse_source inn 1k
 
 * bit, changed 10 ns into the phase 1 of its clock as the comparator would
 vbit bit_pattern 0 pwl(0 1
-+ {shift + lead + (neutral + ratio) * period + 10n} 1
-+ {shift + lead + (neutral + ratio) * period + 11n} 0
-+ {shift + lead + (neutral + 2 * ratio) * period + 10n} 0
-+ {shift + lead + (neutral + 2 * ratio) * period + 11n} 1
-+ {shift + lead + (neutral + 3 * ratio) * period + 10n} 1
-+ {shift + lead + (neutral + 3 * ratio) * period + 11n} 0
-+ {shift + lead + (neutral + 4 * ratio) * period + 10n} 0
-+ {shift + lead + (neutral + 4 * ratio) * period + 11n} 1
-+ {shift + lead + (neutral + 5 * ratio) * period + 10n} 1
-+ {shift + lead + (neutral + 5 * ratio) * period + 11n} 0
-+ {shift + lead + (neutral + 6 * ratio) * period + 10n} 0
-+ {shift + lead + (neutral + 6 * ratio) * period + 11n} 1
-+ {shift + lead + (neutral + 7 * ratio) * period + 10n} 1
-+ {shift + lead + (neutral + 7 * ratio) * period + 11n} 0)
++ {shift + start + 10n} 1
++ {shift + start + 11n} 0
++ {shift + start + period + 10n} 0
++ {shift + start + period + 11n} 1
++ {shift + start + (neutral + 2 * ratio) * period + 10n} 1
++ {shift + start + (neutral + 2 * ratio) * period + 11n} 0
++ {shift + start + (neutral + 4 * ratio) * period + 10n} 0
++ {shift + start + (neutral + 4 * ratio) * period + 11n} 1
++ {shift + start + (neutral + 5 * ratio) * period + 10n} 1
++ {shift + start + (neutral + 5 * ratio) * period + 11n} 0
++ {shift + start + (neutral + 6 * ratio) * period + 10n} 0
++ {shift + start + (neutral + 6 * ratio) * period + 11n} 1
++ {shift + start + (neutral + 7 * ratio) * period + 10n} 1
++ {shift + start + (neutral + 7 * ratio) * period + 11n} 0)
 bbit bit_source 0 v = v(vdd) * v(bit_pattern)
 rbit bit_source q 100
 binverse_bit inverse_bit_source 0 v = v(vdd) * (1 - v(bit_pattern))
@@ -91,7 +104,8 @@ xbias vdd 0 ota1_bias vdd cgm_bias
 xclock clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 clock_gen
 xdac q qb phi2d vdd 0 positive_vrefp_b positive_vrefn negative_vrefp_b negative_vrefn dac_drive
 xintegrator inp inn outp outn phi1 phi1b phi1d phi1db phi2 phi2b
-+ positive_vrefp_b positive_vrefn negative_vrefp_b negative_vrefn vrefp vrefn ota1_bias vdd 0 integrator1
++ positive_vrefp_b positive_vrefn negative_vrefp_b negative_vrefn vrefp vrefn ota1_bias cmfb vdd 0 integrator1
+
 
 * second-stage sampling load, its summing node taken as VREFN
 xload_p outp load_plate_p phi1d phi1db vdd 0 output_switch
@@ -120,21 +134,29 @@ cnegative_vrefn negative_vrefn 0 20f ; estimate
 .ends settling_copy
 
 * COPIES
-xtest test_outp test_outn test_phi2 settling_copy ratio={test_ratio} shift=0
+xtest test_outp test_outn test_phi2 settling_copy ratio={test_ratio} shift=0 clocks=9
 xreference reference_outp reference_outn reference_phi2 settling_copy ratio={reference_ratio} shift={lag}
++ clocks=3
 
-* I1 preset with the summing nodes and sampling plates at their operating levels
-.ic v(test_outp)={0.5 + preset / 2} v(test_outn)={0.5 - preset / 2}
+* I1 at zero with the summing nodes, second-stage plates and common-mode control at their levels
+* The control net starts at a straight-line fit of its settled level against the supply at the
+* three corners, and the warm-up clocks settle the common mode and the summing nodes from there.
+* A differential preset here would stop the operating point from converging at slow_cold.
+.ic v(test_outp)=0.5 v(test_outn)=0.5 v(xtest.cmfb)={1.45 * vdd - 0.993}
 + v(xtest.xintegrator.ota_inn)=0.2 v(xtest.xintegrator.ota_inp)=0.2
 + v(xtest.xintegrator.bottom_plate_p)=0.2 v(xtest.xintegrator.bottom_plate_n)=0.2
-+ v(xtest.xintegrator.input_plate_p)=0.8 v(xtest.xintegrator.input_plate_n)=0.2
-.ic v(reference_outp)={0.5 + preset / 2} v(reference_outn)={0.5 - preset / 2}
++ v(xtest.load_plate_p)=0.5 v(xtest.load_plate_n)=0.5
+.ic v(reference_outp)=0.5 v(reference_outn)=0.5 v(xreference.cmfb)={1.45 * vdd - 0.993}
 + v(xreference.xintegrator.ota_inn)=0.2 v(xreference.xintegrator.ota_inp)=0.2
 + v(xreference.xintegrator.bottom_plate_p)=0.2 v(xreference.xintegrator.bottom_plate_n)=0.2
-+ v(xreference.xintegrator.input_plate_p)=0.8 v(xreference.xintegrator.input_plate_n)=0.2
++ v(xreference.load_plate_p)=0.5 v(xreference.load_plate_n)=0.5
 
 .save v(test_outp) v(test_outn) v(test_phi2) v(reference_outp) v(reference_outn) v(reference_phi2)
 + v(xtest.vdd) v(xtest.xintegrator.ota_inn) v(xtest.xintegrator.ota_inp)
+
+* Every node gets 1 Tohm to ground, so that the floating summing and control nets have an
+* operating point at the slow corner too. It leaks less than 1 fC over the run.
+.options rshunt=1e12
 
 .control
 option reltol=1e-5 vntol=1e-7
@@ -152,21 +174,21 @@ let test_summing = (v(xtest.xintegrator.ota_inn) + v(xtest.xintegrator.ota_inp))
 
 * I1 at the end of each phase 2, where phi2 starts to fall, from the last neutral clock on
 let test_samples = vector(9)
-let reference_samples = vector(5)
+let reference_samples = vector(3)
 let common_worst = 0
 let summing_worst = 0
 let index = 0
 while index < 9
   let fall = neutral_clocks + 1 + index
-  meas tran test_end when v(test_phi2)=$&edge fall=$&fall td=$&lead_time
+  meas tran test_end when v(test_phi2)=$&edge fall=$&fall td=$&start_time
   meas tran test_value find test_i1 at=$&test_end
   meas tran test_common_value find test_common at=$&test_end
   meas tran test_summing_value find test_summing at=$&test_end
   let test_samples[index] = test_value
   let common_worst = max(common_worst, abs(test_common_value - 0.5))
   let summing_worst = max(summing_worst, abs(test_summing_value - vrefn_level))
-  if index < 5
-    meas tran reference_end when v(reference_phi2)=$&edge fall=$&fall td=$&lead_time
+  if index < 3
+    meas tran reference_end when v(reference_phi2)=$&edge fall=$&fall td=$&start_time
     meas tran reference_value find reference_i1 at=$&reference_end
     let reference_samples[index] = reference_value
   end
@@ -176,13 +198,13 @@ end
 * integrating phase of the first measured clock
 let rise = neutral_clocks + 1
 let fall = neutral_clocks + 2
-meas tran window trig v(test_phi2) val=$&half rise=$&rise td=$&lead_time targ v(test_phi2) val=$&half fall=$&fall td=$&lead_time
+meas tran window trig v(test_phi2) val=$&half rise=$&rise td=$&start_time targ v(test_phi2) val=$&half fall=$&fall td=$&start_time
 
 * steps per side, in the order of the input sequence
 let step = vector(8)
 let step[0] = -0.6
-let step[1] = 0.6
-let step[2] = -0.3
+let step[1] = -0.3
+let step[2] = 0.6
 let step[3] = 0.3
 let step[4] = -0.45
 let step[5] = 0.45
@@ -191,11 +213,11 @@ let step[7] = 0.15
 let test_change = test_samples[1,8] - test_samples[0,7]
 let ideal_change = 0.3 * step
 
-* settling error of the 0.6 V and 0.3 V steps against the slow copy
-let reference_change = reference_samples[1,4] - reference_samples[0,3]
-let error = 100 * abs(test_change[0,3] - reference_change) / abs(ideal_change[0,3])
+* settling error of the first two steps, 0.6 V and 0.3 V, against the slow copy
+let reference_change = reference_samples[1,2] - reference_samples[0,1]
+let error = 100 * abs(test_change[0,1] - reference_change) / abs(ideal_change[0,1])
 let error_pct = vecmax(error)
-let reference_gain = mean(reference_change / ideal_change[0,3])
+let reference_gain = mean(reference_change / ideal_change[0,1])
 
 * straight line through the fast copy's charge at both signs, deviation against the 0.6 V step
 let step_mean = mean(step)

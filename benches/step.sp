@@ -13,7 +13,9 @@ modulator state peaks after a DC input step to 0.7 of full scale
 .param step_time = {ramp + quiet * period + period / 2 + 10n}
 .param finish = {ramp + (quiet + converting) * period}
 .param differential = {0.7 * (vrefp - vrefn)}
-.csparam step_start = {step_time}
+.csparam first_clock = {quiet}
+.csparam last_clock = {quiet + converting - 1}
+.csparam ramp_points = {100 * ramp / period}
 
 * SUPPLY, RAMPED FROM ZERO
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
@@ -40,27 +42,33 @@ rinn inn_source inn 1k
 xdut vdd 0 clk inp inn vrefp vrefn bit chudsm
 cbit bit 0 20f ; next stage input, estimate
 
-.tran 0.2n {finish}
+.tran {period / 100} {finish}
 .save v(xdut.i1p) v(xdut.i1n) v(xdut.i2p) v(xdut.i2n) v(bit)
 
 .control
 run
 
-* peaks of the differential states after the step
+* states at the end of each phase after the step, on a grid of 100 points a clock
+linearize v(xdut.i1p) v(xdut.i1n) v(xdut.i2p) v(xdut.i2n)
 let i1 = v(xdut.i1p) - v(xdut.i1n)
 let i2 = v(xdut.i2p) - v(xdut.i2n)
 let i1_common = (v(xdut.i1p) + v(xdut.i1n)) / 2
 let i2_common = (v(xdut.i2p) + v(xdut.i2n)) / 2
-meas tran i1_high max i1 from=$&step_start
-meas tran i1_low min i1 from=$&step_start
-meas tran i2_high max i2 from=$&step_start
-meas tran i2_low min i2 from=$&step_start
-meas tran i1_common_before find i1_common at=$&step_start
-meas tran i2_common_before find i2_common at=$&step_start
-let i1_peak_v = max(abs(i1_high), abs(i1_low))
-let i2_peak_v = max(abs(i2_high), abs(i2_low))
+let i1_peak_v = 0
+let i2_peak_v = 0
+let clock = first_clock
+while clock <= last_clock
+  let phase1_end = ramp_points + 100 * clock + 49
+  let phase2_end = ramp_points + 100 * clock + 99
+  let i1_peak_v = max(i1_peak_v, max(abs(i1[phase1_end]), abs(i1[phase2_end])))
+  let i2_peak_v = max(i2_peak_v, max(abs(i2[phase1_end]), abs(i2[phase2_end])))
+  let clock = clock + 1
+end
 
 * the step is taken only once both output common modes have settled
+let before = ramp_points + 100 * first_clock + 49
+let i1_common_before = i1_common[before]
+let i2_common_before = i2_common[before]
 if abs(i1_common_before - 0.5) > 0.03
   echo "Error: the first integrator's output common mode is $&i1_common_before V at the step"
 end

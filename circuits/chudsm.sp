@@ -6,9 +6,9 @@ xclock clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss clock_gen
 
 * integrators
 xintegrator1 inp inn i1p i1n phi1 phi1b phi1d phi1db phi2 phi2b
-+ positive_vrefp_b positive_vrefn negative_vrefp_b negative_vrefn vrefp vrefn ota1_bias vdd vss integrator1
++ positive_vrefp_b positive_vrefn negative_vrefp_b negative_vrefn vrefp vrefn ota1_bias cmfb1 vdd vss integrator1
 xintegrator2 i1p i1n i2p i2n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
-+ positive_vrefp_b positive_vrefn negative_vrefp_b negative_vrefn vrefp vrefn ota2_bias vdd vss integrator2
++ positive_vrefp_b positive_vrefn negative_vrefp_b negative_vrefn vrefp vrefn ota2_bias cmfb2 vdd vss integrator2
 
 * quantizer and feedback
 xcomparator i2p i2n phi1 bit bit_b vdd vss comparator

@@ -27,8 +27,9 @@ xn a on b vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36
 * Capacitors are 250 fF cap_cmim units. The upper plate (PLUS) faces the summing node and the lower
 * plate, with its larger substrate parasitic, faces the driven side.
 
+* cmfb is the amplifier's common-mode control net, brought out so that benches can set it
 .subckt integrator1 inp inn outp outn phi1 phi1b phi1d phi1db phi2 phi2b
-+ positive_vrefp_b positive_vrefn negative_vrefp_b negative_vrefn vrefp vrefn bias vdd vss
++ positive_vrefp_b positive_vrefn negative_vrefp_b negative_vrefn vrefp vrefn bias cmfb vdd vss
 
 * amplifier
 xota ota_inp ota_inn outp outn phi1 phi1b phi2 phi2b vrefp vrefn bias cmfb vdd vss ota

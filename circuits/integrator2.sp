@@ -31,8 +31,9 @@ xn a on b vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * Capacitors are 40 fF cap_cmim units. The upper plate (PLUS) faces the summing node. Cs2 and Cd2
 * of one side share their summing-side plate and its two switches.
 
+* cmfb is the amplifier's common-mode control net, brought out so that benches can set it
 .subckt integrator2 inp inn outp outn phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
-+ positive_vrefp_b positive_vrefn negative_vrefp_b negative_vrefn vrefp vrefn bias vdd vss
++ positive_vrefp_b positive_vrefn negative_vrefp_b negative_vrefn vrefp vrefn bias cmfb vdd vss
 
 * amplifier
 xota ota_inp ota_inn outp outn phi1 phi1b phi2 phi2b vrefp vrefn bias cmfb vdd vss ota

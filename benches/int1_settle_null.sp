@@ -1,0 +1,225 @@
+first integrator settling bench with both copies clocked eight times slower
+.include circuits/integrator1.sp
+.include circuits/integrator2.sp
+
+* TIMING
+* Both copies run the same warm-up and neutral clocks, then the measured steps at their own rate.
+* The warm-up runs 8 clocks at four times the clock rate. It settles the common mode from its start
+* and the summing nodes, which reach VREFN only through Cs1, by 13% a clock.
+* The reference copy runs 7 ns behind, so the two copies share no time point. Both copies are slow,
+* so error_pct shows what the bench and the simulator resolve. The run ends after the second step.
+.param period = {1/fclk}
+.param test_ratio = 8
+.param reference_ratio = 8
+.param lead = 0.1u
+.param warm = 8
+.param neutral = 2
+.param lag = 7n
+.param preset = 0.14
+.param start = {lead + warm * period / 4}
+.param finish = {lag + start + (neutral + 2 * max(reference_ratio, test_ratio)) * period + 10n}
+.csparam stop_time = {finish}
+.csparam neutral_clocks = {neutral}
+.csparam start_time = {start}
+.csparam vrefn_level = {vrefn}
+.csparam preset_level = {preset}
+
+* ONE COPY
+* Steps are taken per side as the input level less the reference level, in the order -0.6, -0.3,
+* +0.6, +0.3, -0.45, +0.45, -0.15 and +0.15 V. A negative step uses q = 1 (positive plate to
+* VREFP), a positive one q = 0. Warm-up clocks and the last neutral one sample VREFP with q = 1,
+* a step of zero.
+.subckt settling_copy outp outn phi2 params: ratio=1 shift=0 clocks=9
+
+* supply
+vsupply vdd 0 {vdd}
+
+* references, 10 ohm and decoupling
+vrefp_source vrefp_supply 0 {vrefp}
+rrefp vrefp_supply vrefp 10
+crefp vrefp 0 1n
+vrefn_source vrefn_supply 0 {vrefn}
+rrefn vrefn_supply vrefn 10
+crefn vrefn 0 1n
+
+* clock, warm-up at four times the rate, neutral clocks, then the measured ones up to the last
+* sample, 50 ohm and 1 ns edges
+vwarm_clock warm_clock 0 pulse(0 {vdd} {shift + lead} 1n 1n {period / 8 - 1n} {period / 4} {warm})
+vneutral_clock neutral_clock warm_clock pulse(0 {vdd} {shift + start} 1n 1n {period / 2 - 1n} {period} {neutral})
+vmeasured_clock clock_source neutral_clock pulse(0 {vdd} {shift + start + neutral * period} 1n 1n
++ {ratio * period / 2 - 1n} {ratio * period} {clocks})
+rclock clock_source clk 50
+
+* positive input, changed 10 ns into the phase 2 before the clock that samples it
+* The first neutral clock integrates the preset, a step of preset / 0.3 per side with q = 0, where
+* 0.3 is twice Cs1 / Ci1.
+vinput input_source 0 pwl(0 {vrefp}
++ {shift + start - period / 8 + 10n} {vrefp}
++ {shift + start - period / 8 + 11n} {vrefn + preset / 0.3}
++ {shift + start + period / 2 + 10n} {vrefn + preset / 0.3}
++ {shift + start + period / 2 + 11n} {vrefp}
++ {shift + start + neutral * period - period / 2 + 10n} {vrefp}
++ {shift + start + neutral * period - period / 2 + 11n} {vrefp - 0.6}
++ {shift + start + (neutral + 0.5 * ratio) * period + 10n} {vrefp - 0.6}
++ {shift + start + (neutral + 0.5 * ratio) * period + 11n} {vrefp - 0.3}
++ {shift + start + (neutral + 1.5 * ratio) * period + 10n} {vrefp - 0.3}
++ {shift + start + (neutral + 1.5 * ratio) * period + 11n} {vrefn + 0.6}
++ {shift + start + (neutral + 2.5 * ratio) * period + 10n} {vrefn + 0.6}
++ {shift + start + (neutral + 2.5 * ratio) * period + 11n} {vrefn + 0.3}
++ {shift + start + (neutral + 3.5 * ratio) * period + 10n} {vrefn + 0.3}
++ {shift + start + (neutral + 3.5 * ratio) * period + 11n} {vrefp - 0.45}
++ {shift + start + (neutral + 4.5 * ratio) * period + 10n} {vrefp - 0.45}
++ {shift + start + (neutral + 4.5 * ratio) * period + 11n} {vrefn + 0.45}
++ {shift + start + (neutral + 5.5 * ratio) * period + 10n} {vrefn + 0.45}
++ {shift + start + (neutral + 5.5 * ratio) * period + 11n} {vrefp - 0.15}
++ {shift + start + (neutral + 6.5 * ratio) * period + 10n} {vrefp - 0.15}
++ {shift + start + (neutral + 6.5 * ratio) * period + 11n} {vrefn + 0.15})
+rinp input_source inp 1k
+binverse inverse_source 0 v = {vrefp + vrefn} - v(input_source)
+rinn inverse_source inn 1k
+
+* bit, changed 10 ns into the phase 1 of its clock as the comparator would
+vbit bit_pattern 0 pwl(0 1
++ {shift + start + 10n} 1
++ {shift + start + 11n} 0
++ {shift + start + period + 10n} 0
++ {shift + start + period + 11n} 1
++ {shift + start + (neutral + 2 * ratio) * period + 10n} 1
++ {shift + start + (neutral + 2 * ratio) * period + 11n} 0
++ {shift + start + (neutral + 4 * ratio) * period + 10n} 0
++ {shift + start + (neutral + 4 * ratio) * period + 11n} 1
++ {shift + start + (neutral + 5 * ratio) * period + 10n} 1
++ {shift + start + (neutral + 5 * ratio) * period + 11n} 0
++ {shift + start + (neutral + 6 * ratio) * period + 10n} 0
++ {shift + start + (neutral + 6 * ratio) * period + 11n} 1
++ {shift + start + (neutral + 7 * ratio) * period + 10n} 1
++ {shift + start + (neutral + 7 * ratio) * period + 11n} 0)
+bbit bit_source 0 v = v(vdd) * v(bit_pattern)
+rbit bit_source q 100
+binverse_bit inverse_bit_source 0 v = v(vdd) * (1 - v(bit_pattern))
+rinverse_bit inverse_bit_source qb 100
+
+* blocks
+xbias vdd 0 ota1_bias vdd cgm_bias
+xclock clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 clock_gen
+xdac q qb phi2d vdd 0 positive_vrefp_b positive_vrefn negative_vrefp_b negative_vrefn dac_drive
+xintegrator inp inn outp outn phi1 phi1b phi1d phi1db phi2 phi2b
++ positive_vrefp_b positive_vrefn negative_vrefp_b negative_vrefn vrefp vrefn ota1_bias cmfb vdd 0 integrator1
+
+
+* second-stage sampling load, its summing node taken as VREFN
+xload_p outp load_plate_p phi1d phi1db vdd 0 output_switch
+xload_n outn load_plate_n phi1d phi1db vdd 0 output_switch
+xload_short load_plate_n load_plate_p phi2d phi2db vdd 0 output_switch
+cload_p load_plate_p load_bottom_p 0.4p
+cload_n load_plate_n load_bottom_n 0.4p
+xload_bottom_p load_bottom_p vrefn phi1 0 stage2_bottom_switch
+xload_bottom_n load_bottom_n vrefn phi1 0 stage2_bottom_switch
+xload_summing_p load_bottom_p vrefn phi2 0 stage2_summing_switch
+xload_summing_n load_bottom_n vrefn phi2 0 stage2_summing_switch
+
+* estimated wire loads as in the modulator
+cphi1 phi1 0 50f ; estimate
+cphi1b phi1b 0 50f ; estimate
+cphi1d phi1d 0 50f ; estimate
+cphi1db phi1db 0 50f ; estimate
+cphi2 phi2 0 50f ; estimate
+cphi2b phi2b 0 50f ; estimate
+cphi2d phi2d 0 50f ; estimate
+cphi2db phi2db 0 50f ; estimate
+cpositive_vrefp_b positive_vrefp_b 0 20f ; estimate
+cpositive_vrefn positive_vrefn 0 20f ; estimate
+cnegative_vrefp_b negative_vrefp_b 0 20f ; estimate
+cnegative_vrefn negative_vrefn 0 20f ; estimate
+.ends settling_copy
+
+* COPIES
+xtest test_outp test_outn test_phi2 settling_copy ratio={test_ratio} shift=0 clocks=3
+xreference reference_outp reference_outn reference_phi2 settling_copy ratio={reference_ratio} shift={lag}
++ clocks=3
+
+* I1 at zero with the summing nodes, second-stage plates and common-mode control at their levels
+* The control net starts at a straight-line fit of its settled level against the supply at the
+* three corners, and the warm-up clocks settle the common mode and the summing nodes from there.
+* A differential preset here would stop the operating point from converging at slow_cold.
+.ic v(test_outp)=0.5 v(test_outn)=0.5 v(xtest.cmfb)={1.45 * vdd - 0.993}
++ v(xtest.xintegrator.ota_inn)=0.2 v(xtest.xintegrator.ota_inp)=0.2
++ v(xtest.xintegrator.bottom_plate_p)=0.2 v(xtest.xintegrator.bottom_plate_n)=0.2
++ v(xtest.load_plate_p)=0.5 v(xtest.load_plate_n)=0.5
+.ic v(reference_outp)=0.5 v(reference_outn)=0.5 v(xreference.cmfb)={1.45 * vdd - 0.993}
++ v(xreference.xintegrator.ota_inn)=0.2 v(xreference.xintegrator.ota_inp)=0.2
++ v(xreference.xintegrator.bottom_plate_p)=0.2 v(xreference.xintegrator.bottom_plate_n)=0.2
++ v(xreference.load_plate_p)=0.5 v(xreference.load_plate_n)=0.5
+
+.save v(test_outp) v(test_outn) v(test_phi2) v(reference_outp) v(reference_outn) v(reference_phi2)
++ v(xtest.vdd) v(xtest.xintegrator.ota_inn) v(xtest.xintegrator.ota_inp)
+
+* Every node gets 1 Tohm to ground, so that the floating summing and control nets have an
+* operating point at the slow corner too. It leaks less than 1 fC over the run.
+.options rshunt=1e12
+
+.control
+option reltol=1e-5 vntol=1e-7
+tran 0.1n $&stop_time 0 0.1n
+
+* levels and waves
+let supply = v(xtest.vdd)
+let vdd_level = supply[length(supply) - 1]
+let edge = 0.9 * vdd_level
+let half = 0.5 * vdd_level
+let test_i1 = v(test_outp) - v(test_outn)
+let reference_i1 = v(reference_outp) - v(reference_outn)
+let test_common = (v(test_outp) + v(test_outn)) / 2
+let test_summing = (v(xtest.xintegrator.ota_inn) + v(xtest.xintegrator.ota_inp)) / 2
+
+* I1 at the end of each phase 2, where phi2 starts to fall, from the last neutral clock on
+let test_samples = vector(3)
+let reference_samples = vector(3)
+let common_worst = 0
+let summing_worst = 0
+let index = 0
+while index < 3
+  let fall = neutral_clocks + 1 + index
+  meas tran test_end when v(test_phi2)=$&edge fall=$&fall td=$&start_time
+  meas tran test_value find test_i1 at=$&test_end
+  meas tran test_common_value find test_common at=$&test_end
+  meas tran test_summing_value find test_summing at=$&test_end
+  meas tran reference_end when v(reference_phi2)=$&edge fall=$&fall td=$&start_time
+  meas tran reference_value find reference_i1 at=$&reference_end
+  let test_samples[index] = test_value
+  let reference_samples[index] = reference_value
+  let common_worst = max(common_worst, abs(test_common_value - 0.5))
+  let summing_worst = max(summing_worst, abs(test_summing_value - vrefn_level))
+  let index = index + 1
+end
+
+* difference of the first two steps, 0.6 V and 0.3 V, between the copies
+let step = vector(2)
+let step[0] = -0.6
+let step[1] = -0.3
+let ideal_change = 0.3 * step
+let test_change = test_samples[1,2] - test_samples[0,1]
+let reference_change = reference_samples[1,2] - reference_samples[0,1]
+let error = 100 * abs(test_change - reference_change) / abs(ideal_change)
+let error_pct = vecmax(error)
+let reference_gain = mean(reference_change / ideal_change)
+let preset = test_samples[0]
+
+* checks of the bench itself
+if abs(preset - preset_level) > 0.03
+  echo "Error: I1 is $&preset V before the first step, not the $&preset_level V preset"
+end
+if common_worst > 0.03
+  echo "Error: the first integrator's output common mode is $&common_worst V off 0.5 V"
+end
+if summing_worst > 0.03
+  echo "Error: the summing nodes are $&summing_worst V off VREFN"
+end
+if abs(reference_gain - 1) > 0.05
+  echo "Error: the slow copy's charge is $&reference_gain of the ideal"
+end
+
+echo "preset_i1_v = $&preset"
+echo "error_pct = $&error_pct"
+.endc
+.end
