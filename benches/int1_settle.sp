@@ -1,30 +1,30 @@
-first integrator settling against a copy clocked eight times slower
+first integrator settling against the same circuit clocked eight times slower
 .include circuits/integrator1.sp
 .include circuits/integrator2.sp
 
 * TIMING
-* Both copies run the same warm-up and neutral clocks, then the measured steps at their own rate.
-* The warm-up runs 8 clocks at four times the clock rate. It settles the common mode from its start
-* and the summing nodes, which reach VREFN only through Cs1, by 13% a clock.
-* The reference copy runs 7 ns behind, so the two copies share no time point. The run ends after
-* the reference copy's second step, the last one that error_pct uses.
+* The deck runs twice, first at the clock rate and then with the measured clocks eight times slower
+* and 7 ns later, so that the two runs share no time point. Both runs take the same warm-up and
+* neutral clocks before the measured steps. The warm-up runs 8 clocks at four times the clock rate.
+* It settles the common mode from its start and the summing nodes, which reach VREFN only through
+* Cs1, by 13% a clock. The slow run ends after its second step, the last one that error_pct uses.
 .param period = {1/fclk}
-.param test_ratio = 1
-.param reference_ratio = 8
+.param ratio = 1
+.param shift = 0
+.param clocks = 9
 .param lead = 0.1u
 .param warm = 8
 .param neutral = 2
-.param lag = 7n
 .param preset = 0.14
 .param start = {lead + warm * period / 4}
-.param finish = {lag + start + (neutral + max(2 * reference_ratio, 8 * test_ratio)) * period + 10n}
+.param finish = {shift + start + (neutral + (clocks - 1) * ratio) * period + 10n}
 .csparam stop_time = {finish}
 .csparam neutral_clocks = {neutral}
 .csparam start_time = {start}
 .csparam vrefn_level = {vrefn}
 .csparam preset_level = {preset}
 
-* ONE COPY
+* ONE RUN
 * Steps are taken per side as the input level less the reference level, in the order -0.6, -0.3,
 * +0.6, +0.3, -0.45, +0.45, -0.15 and +0.15 V. A negative step uses q = 1 (positive plate to
 * VREFP), a positive one q = 0. Warm-up clocks and the last neutral one sample VREFP with q = 1,
@@ -111,8 +111,16 @@ xintegrator inp inn outp outn phi1 phi1b phi1d phi1db phi2 phi2b
 xload_p outp load_plate_p phi1d phi1db vdd 0 output_switch
 xload_n outn load_plate_n phi1d phi1db vdd 0 output_switch
 xload_short load_plate_n load_plate_p phi2d phi2db vdd 0 output_switch
-cload_p load_plate_p load_bottom_p 0.4p
-cload_n load_plate_n load_bottom_n 0.4p
+cload_p load_plate_p load_bottom_p 0.28p
+cload_n load_plate_n load_bottom_n 0.28p
+xload_dac_p outp dac_plate_p phi1d phi1db vdd 0 output_switch
+xload_dac_n outn dac_plate_n phi1d phi1db vdd 0 output_switch
+xload_vrefp_p dac_plate_p vrefp positive_vrefp_b vdd stage2_vrefp_switch
+xload_vrefn_p dac_plate_p vrefn positive_vrefn 0 stage2_vrefn_switch
+xload_vrefp_n dac_plate_n vrefp negative_vrefp_b vdd stage2_vrefp_switch
+xload_vrefn_n dac_plate_n vrefn negative_vrefn 0 stage2_vrefn_switch
+cload_dac_p dac_plate_p load_bottom_p 0.12p
+cload_dac_n dac_plate_n load_bottom_n 0.12p
 xload_bottom_p load_bottom_p vrefn phi1 0 stage2_bottom_switch
 xload_bottom_n load_bottom_n vrefn phi1 0 stage2_bottom_switch
 xload_summing_p load_bottom_p vrefn phi2 0 stage2_summing_switch
@@ -133,74 +141,96 @@ cnegative_vrefp_b negative_vrefp_b 0 20f ; estimate
 cnegative_vrefn negative_vrefn 0 20f ; estimate
 .ends settling_copy
 
-* COPIES
-xtest test_outp test_outn test_phi2 settling_copy ratio={test_ratio} shift=0 clocks=9
-xreference reference_outp reference_outn reference_phi2 settling_copy ratio={reference_ratio} shift={lag}
-+ clocks=3
+xcopy outp outn phi2 settling_copy ratio={ratio} shift={shift} clocks={clocks}
 
 * I1 at zero with the summing nodes, second-stage plates and common-mode control at their levels
 * The control net starts at a straight-line fit of its settled level against the supply at the
 * three corners, and the warm-up clocks settle the common mode and the summing nodes from there.
 * A differential preset here would stop the operating point from converging at slow_cold.
-.ic v(test_outp)=0.5 v(test_outn)=0.5 v(xtest.cmfb)={1.45 * vdd - 0.993}
-+ v(xtest.xintegrator.ota_inn)=0.2 v(xtest.xintegrator.ota_inp)=0.2
-+ v(xtest.xintegrator.bottom_plate_p)=0.2 v(xtest.xintegrator.bottom_plate_n)=0.2
-+ v(xtest.load_plate_p)=0.5 v(xtest.load_plate_n)=0.5
-.ic v(reference_outp)=0.5 v(reference_outn)=0.5 v(xreference.cmfb)={1.45 * vdd - 0.993}
-+ v(xreference.xintegrator.ota_inn)=0.2 v(xreference.xintegrator.ota_inp)=0.2
-+ v(xreference.xintegrator.bottom_plate_p)=0.2 v(xreference.xintegrator.bottom_plate_n)=0.2
-+ v(xreference.load_plate_p)=0.5 v(xreference.load_plate_n)=0.5
-
-.save v(test_outp) v(test_outn) v(test_phi2) v(reference_outp) v(reference_outn) v(reference_phi2)
-+ v(xtest.vdd) v(xtest.xintegrator.ota_inn) v(xtest.xintegrator.ota_inp)
+.ic v(outp)=0.5 v(outn)=0.5 v(xcopy.cmfb)={1.45 * vdd - 0.993}
++ v(xcopy.xintegrator.ota_inn)=0.2 v(xcopy.xintegrator.ota_inp)=0.2
++ v(xcopy.xintegrator.bottom_plate_p)=0.2 v(xcopy.xintegrator.bottom_plate_n)=0.2
++ v(xcopy.load_plate_p)=0.5 v(xcopy.load_plate_n)=0.5 v(xcopy.dac_plate_p)=0.5 v(xcopy.dac_plate_n)=0.5
 
 * Every node gets 1 Tohm to ground, so that the floating summing and control nets have an
 * operating point at the slow corner too. It leaks less than 1 fC over the run.
-.options rshunt=1e12
+* The KLU solver is used because, at reltol 1e-5 and vntol 1e-7, the default solver finds no
+* operating point at slow_cold and ngspice falls back to a transient start that drops the .ic.
+.options rshunt=1e12 klu
+.save v(outp) v(outn) v(phi2) v(xcopy.vdd) v(xcopy.xintegrator.ota_inn) v(xcopy.xintegrator.ota_inp)
 
 .control
+* CLOCK-RATE RUN
 option reltol=1e-5 vntol=1e-7
 tran 0.1n $&stop_time 0 0.1n
 
-* levels and waves
-let supply = v(xtest.vdd)
+* I1 at the end of each phase 2, where phi2 starts to fall, from the last neutral clock on
+let supply = v(xcopy.vdd)
 let vdd_level = supply[length(supply) - 1]
 let edge = 0.9 * vdd_level
 let half = 0.5 * vdd_level
-let test_i1 = v(test_outp) - v(test_outn)
-let reference_i1 = v(reference_outp) - v(reference_outn)
-let test_common = (v(test_outp) + v(test_outn)) / 2
-let test_summing = (v(xtest.xintegrator.ota_inn) + v(xtest.xintegrator.ota_inp)) / 2
-
-* I1 at the end of each phase 2, where phi2 starts to fall, from the last neutral clock on
+let i1 = v(outp) - v(outn)
+let common = (v(outp) + v(outn)) / 2
+let summing = (v(xcopy.xintegrator.ota_inn) + v(xcopy.xintegrator.ota_inp)) / 2
 let test_samples = vector(9)
-let reference_samples = vector(3)
-let common_worst = 0
-let summing_worst = 0
+let test_common_worst = 0
+let test_summing_worst = 0
 let index = 0
 while index < 9
   let fall = neutral_clocks + 1 + index
-  meas tran test_end when v(test_phi2)=$&edge fall=$&fall td=$&start_time
-  meas tran test_value find test_i1 at=$&test_end
-  meas tran test_common_value find test_common at=$&test_end
-  meas tran test_summing_value find test_summing at=$&test_end
+  meas tran test_end when v(phi2)=$&edge fall=$&fall td=$&start_time
+  meas tran test_value find i1 at=$&test_end
+  meas tran test_common find common at=$&test_end
+  meas tran test_summing find summing at=$&test_end
   let test_samples[index] = test_value
-  let common_worst = max(common_worst, abs(test_common_value - 0.5))
-  let summing_worst = max(summing_worst, abs(test_summing_value - vrefn_level))
-  if index < 3
-    meas tran reference_end when v(reference_phi2)=$&edge fall=$&fall td=$&start_time
-    meas tran reference_value find reference_i1 at=$&reference_end
-    let reference_samples[index] = reference_value
-  end
+  let test_common_worst = max(test_common_worst, abs(test_common - 0.5))
+  let test_summing_worst = max(test_summing_worst, abs(test_summing - vrefn_level))
   let index = index + 1
 end
 
 * integrating phase of the first measured clock
 let rise = neutral_clocks + 1
 let fall = neutral_clocks + 2
-meas tran window trig v(test_phi2) val=$&half rise=$&rise td=$&start_time targ v(test_phi2) val=$&half fall=$&fall td=$&start_time
+meas tran window trig v(phi2) val=$&half rise=$&rise td=$&start_time targ v(phi2) val=$&half fall=$&fall td=$&start_time
+let window_ns = window * 1e9
+
+* SLOW RUN
+alterparam ratio = 8
+alterparam shift = 7n
+alterparam clocks = 3
+reset
+option reltol=1e-5 vntol=1e-7
+tran 0.1n $&stop_time 0 0.1n
+
+* I1 at the end of each phase 2, where phi2 starts to fall, from the last neutral clock on
+let supply = v(xcopy.vdd)
+let vdd_level = supply[length(supply) - 1]
+let edge = 0.9 * vdd_level
+let half = 0.5 * vdd_level
+let i1 = v(outp) - v(outn)
+let common = (v(outp) + v(outn)) / 2
+let summing = (v(xcopy.xintegrator.ota_inn) + v(xcopy.xintegrator.ota_inp)) / 2
+let reference_samples = vector(3)
+let reference_common_worst = 0
+let reference_summing_worst = 0
+let index = 0
+while index < 3
+  let fall = neutral_clocks + 1 + index
+  meas tran reference_end when v(phi2)=$&edge fall=$&fall td=$&start_time
+  meas tran reference_value find i1 at=$&reference_end
+  meas tran reference_common find common at=$&reference_end
+  meas tran reference_summing find summing at=$&reference_end
+  let reference_samples[index] = reference_value
+  let reference_common_worst = max(reference_common_worst, abs(reference_common - 0.5))
+  let reference_summing_worst = max(reference_summing_worst, abs(reference_summing - vrefn_level))
+  let index = index + 1
+end
 
 * steps per side, in the order of the input sequence
+let test_samples = tran1.test_samples
+let test_common_worst = tran1.test_common_worst
+let test_summing_worst = tran1.test_summing_worst
+let window_ns = tran1.window_ns
 let step = vector(8)
 let step[0] = -0.6
 let step[1] = -0.3
@@ -213,23 +243,24 @@ let step[7] = 0.15
 let test_change = test_samples[1,8] - test_samples[0,7]
 let ideal_change = 0.3 * step
 
-* settling error of the first two steps, 0.6 V and 0.3 V, against the slow copy
+* settling error of the first two steps, 0.6 V and 0.3 V, against the slow run
 let reference_change = reference_samples[1,2] - reference_samples[0,1]
 let error = 100 * abs(test_change[0,1] - reference_change) / abs(ideal_change[0,1])
 let error_pct = vecmax(error)
 let reference_gain = mean(reference_change / ideal_change[0,1])
 
-* straight line through the fast copy's charge at both signs, deviation against the 0.6 V step
+* straight line through the clock-rate charge at both signs, deviation against the 0.6 V step
 let step_mean = mean(step)
 let change_mean = mean(test_change)
 let slope = mean((step - step_mean) * (test_change - change_mean)) / mean((step - step_mean) ^ 2)
 let offset = change_mean - slope * step_mean
 let deviation = abs(test_change - offset - slope * step)
 let charge_nonlinearity_pct = 100 * vecmax(deviation) / abs(slope * 0.6)
-let window_ns = window * 1e9
 let preset = test_samples[0]
 
 * checks of the bench itself
+let common_worst = max(test_common_worst, reference_common_worst)
+let summing_worst = max(test_summing_worst, reference_summing_worst)
 if abs(preset - preset_level) > 0.03
   echo "Error: I1 is $&preset V before the first step, not the $&preset_level V preset"
 end
@@ -240,7 +271,7 @@ if summing_worst > 0.03
   echo "Error: the summing nodes are $&summing_worst V off VREFN"
 end
 if abs(reference_gain - 1) > 0.05
-  echo "Error: the slow copy's charge is $&reference_gain of the ideal"
+  echo "Error: the slow run's charge is $&reference_gain of the ideal"
 end
 
 echo "preset_i1_v = $&preset"

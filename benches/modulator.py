@@ -57,7 +57,9 @@ rinn inn_source inn 1k
 xdut vdd 0 clk inp inn vrefp vrefn bit chudsm
 cbit bit 0 20f ; next stage input, estimate
 
-.options method=gear reltol=1e-3
+* Trapezoidal integration, because with gear some mismatch draws stopped with a time step too
+* small just after a falling clock edge. The shunts give floating nets a DC path.
+.options method=trap reltol=1e-3 abstol=1e-10 klu rshunt=1e12
 .tran 2n {stop}
 .save v(xdut.phi1) v(bit) v(xdut.i1p) v(xdut.i1n) i(vsupply)
 

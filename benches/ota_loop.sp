@@ -1,5 +1,6 @@
 ota loop gain with the integrator loads in both phases
 .param period={1/fclk} width={period/2-4n}
+.csparam vrefn_level = {vrefn}
 
 * SUPPLY, CLOCKS AND REFERENCES
 vsupply vdd 0 {vdd}
@@ -39,7 +40,7 @@ xsumming1_n first_sumn phi2 first_plate_n 0 sg13_lv_nmos w=6u l=0.13u ng=2 as=2.
 xbottom1_n first_plate_n phi1 vrefn 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcs1_n first_plate_n first_input_n cap_cmim w=31.6u l=31.6u
 xreference1_n first_input_n vdd vrefn 0 sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-* Cs2, 0.4 pF, sampling the first integrator in phase 1
+* Cs2 and Cd2, 0.4 pF, sampling the first integrator in phase 1
 xsample_np first_outp phi1 cs2_top_p 0 sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xsample_pp first_outp phi1b cs2_top_p vdd sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 xcs2_p cs2_bottom_p cs2_top_p cap_cmim w=16.3u l=16.3u
@@ -70,11 +71,11 @@ xci2_n second_sump second_outn cap_cmim w=23u l=23u
 * Cs2 and Cd2 on a shared summing-side plate
 xsumming2_p second_sump phi2 second_plate_p 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbottom2_p second_plate_p phi1 vrefn 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcs2b_p second_plate_p sample_plate_p cap_cmim w=16.3u l=16.3u
+xcs2b_p second_plate_p sample_plate_p cap_cmim w=13.5u l=13.5u
 xcd2_p second_plate_p dac_plate_p cap_cmim w=8.9u l=8.9u
 xsumming2_n second_sumn phi2 second_plate_n 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbottom2_n second_plate_n phi1 vrefn 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcs2b_n second_plate_n sample_plate_n cap_cmim w=16.3u l=16.3u
+xcs2b_n second_plate_n sample_plate_n cap_cmim w=13.5u l=13.5u
 xcd2_n second_plate_n dac_plate_n cap_cmim w=8.9u l=8.9u
 * sample plates take the first integrator level in phase 1 and are shorted together in phase 2
 xstage1_np stage1_level phi1 sample_plate_p 0 sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
@@ -83,11 +84,18 @@ xstage1_nn stage1_level phi1 sample_plate_n 0 sg13_lv_nmos w=4u l=0.5u ng=2 as=1
 xstage1_pn stage1_level phi1b sample_plate_n vdd sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 xshort_n sample_plate_n phi2 sample_plate_p 0 sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xshort_p sample_plate_n phi2b sample_plate_p vdd sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-* dac plates reset together in phase 1, both to vrefn in phase 2 to keep the bench symmetric
-xreset_n dac_plate_n phi1 dac_plate_p 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xreset_p dac_plate_n phi1b dac_plate_p vdd sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xdac_p dac_plate_p phi2 vrefn 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdac_n dac_plate_n phi2 vrefn 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* dac plates take the first integrator level in both phases
+* The real plates go to VREFP and VREFN in phase 2, which adds a differential step each clock that
+* this open bench could not return. The 0.5 V level keeps their common mode, which sets the summing
+* nodes of the second stage.
+xdac_stage1_np stage1_level phi1 dac_plate_p 0 sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xdac_stage1_pp stage1_level phi1b dac_plate_p vdd sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xdac_stage1_nn stage1_level phi1 dac_plate_n 0 sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xdac_stage1_pn stage1_level phi1b dac_plate_n vdd sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xdac_return_np stage1_level phi2 dac_plate_p 0 sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xdac_return_pp stage1_level phi2b dac_plate_p vdd sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xdac_return_nn stage1_level phi2 dac_plate_n 0 sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xdac_return_pn stage1_level phi2b dac_plate_n vdd sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 ccomparator_p second_outp 0 20f ; estimate, comparator input
 ccomparator_n second_outn 0 20f ; estimate, comparator input
 cwire2_p second_outp 0 8f ; estimate, output wiring
@@ -168,6 +176,16 @@ set second_cmfb_2 = "$&second_cmfb_2"
 let second_ocm = (v(second_outp) + v(second_outn))/2
 meas tran second_ocm_2 find second_ocm at=8.0055u
 set second_ocm_2 = "$&second_ocm_2"
+
+* summing nodes at VREFN before the hold
+let first_input_offset = abs((first_inp_2 + first_inn_2) / 2 - vrefn_level)
+let second_input_offset = abs((second_inp_2 + second_inn_2) / 2 - vrefn_level)
+if first_input_offset > 0.03
+  echo "Error: ota1 input common mode $&first_input_offset V off VREFN in phase 2"
+end
+if second_input_offset > 0.03
+  echo "Error: ota2 input common mode $&second_input_offset V off VREFN in phase 2"
+end
 
 * PHASE 1
 alter vphi1 dc = $high

@@ -9,6 +9,10 @@ vlevel level 0 0
 vsetting setting 0 {vdd}
 esupply vdd 0 value={max(v(ramp), v(level))}
 
+* The first guess of the conducting run puts the core gates near their running levels, so its
+* operating point cannot settle in the zero-current state.
+.nodeset v(xbias.ngate)=0.45 v(xbias.pgate)={vdd-0.55}
+
 * BIAS AND LOADS
 * Each output feeds a pMOS diode like the bias diode of the OTA, through a bench ammeter.
 xbias vdd 0 ota1_bias ota2_bias cgm_bias

@@ -16,6 +16,7 @@ modulator state peaks after a DC input step to 0.7 of full scale
 .csparam first_clock = {quiet}
 .csparam last_clock = {quiet + converting - 1}
 .csparam ramp_points = {100 * ramp / period}
+.csparam vrefn_level = {vrefn}
 
 * SUPPLY, RAMPED FROM ZERO
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
@@ -44,24 +45,32 @@ cbit bit 0 20f ; next stage input, estimate
 
 .tran {period / 100} {finish}
 .save v(xdut.i1p) v(xdut.i1n) v(xdut.i2p) v(xdut.i2n) v(bit)
++ v(xdut.xintegrator2.ota_inp) v(xdut.xintegrator2.ota_inn)
 
 .control
 run
 
 * states at the end of each phase after the step, on a grid of 100 points a clock
-linearize v(xdut.i1p) v(xdut.i1n) v(xdut.i2p) v(xdut.i2n)
+* The second stage's summing common mode is read over the last 20 clocks only. Its start from the
+* supply ramp decays by about 13% a clock and would still show in the first clocks after the step.
+linearize v(xdut.i1p) v(xdut.i1n) v(xdut.i2p) v(xdut.i2n) v(xdut.xintegrator2.ota_inp) v(xdut.xintegrator2.ota_inn)
 let i1 = v(xdut.i1p) - v(xdut.i1n)
 let i2 = v(xdut.i2p) - v(xdut.i2n)
 let i1_common = (v(xdut.i1p) + v(xdut.i1n)) / 2
 let i2_common = (v(xdut.i2p) + v(xdut.i2n)) / 2
+let i2_summing = (v(xdut.xintegrator2.ota_inp) + v(xdut.xintegrator2.ota_inn)) / 2
 let i1_peak_v = 0
 let i2_peak_v = 0
+let i2_summing_offset_v = 0
 let clock = first_clock
 while clock <= last_clock
   let phase1_end = ramp_points + 100 * clock + 49
   let phase2_end = ramp_points + 100 * clock + 99
   let i1_peak_v = max(i1_peak_v, max(abs(i1[phase1_end]), abs(i1[phase2_end])))
   let i2_peak_v = max(i2_peak_v, max(abs(i2[phase1_end]), abs(i2[phase2_end])))
+  if clock > last_clock - 20
+    let i2_summing_offset_v = max(i2_summing_offset_v, abs(i2_summing[phase2_end] - vrefn_level))
+  end
   let clock = clock + 1
 end
 
@@ -78,5 +87,6 @@ end
 
 echo "i1_peak_v = $&i1_peak_v"
 echo "i2_peak_v = $&i2_peak_v"
+echo "i2_summing_offset_v = $&i2_summing_offset_v"
 .endc
 .end

@@ -25,8 +25,6 @@ xvrefn vrefn_far signal on 0 vrefn_switch
 * SECOND INTEGRATOR
 voutput signal output_far 1m
 xoutput signal output_far on off vdd 0 output_switch
-vreset signal reset_far 1m
-xreset signal reset_far on off vdd 0 reset_switch
 vstage2_bottom signal stage2_bottom_far 1m
 xstage2_bottom stage2_bottom_far signal on 0 stage2_bottom_switch
 vstage2_summing signal stage2_summing_far 1m
@@ -48,17 +46,15 @@ let summing = 1m / abs(vsumming#branch)
 let vrefp = 1m / abs(vvrefp#branch)
 let vrefn = 1m / abs(vvrefn#branch)
 let output = 1m / abs(voutput#branch)
-let reset = 1m / abs(vreset#branch)
 let stage2_bottom = 1m / abs(vstage2_bottom#branch)
 let stage2_summing = 1m / abs(vstage2_summing#branch)
 let stage2_vrefp = 1m / abs(vstage2_vrefp#branch)
 let stage2_vrefn = 1m / abs(vstage2_vrefn#branch)
 
 * worst over each range of use, by sweep index (2 mV a point from 0 V)
-* Input and reset plates swing 0.2 to 0.8 V, the first integrator's outputs 0.3 to 0.7 V and the
+* Input plates swing 0.2 to 0.8 V, the first integrator's outputs 0.3 to 0.7 V and the
 * reference and summing nodes stay within 50 mV of their level once settled.
 let worst_input = vecmax(input[100,400])
-let worst_reset = vecmax(reset[100,400])
 let worst_output = vecmax(output[150,350])
 let worst_bottom = vecmax(bottom[75,125])
 let worst_summing = vecmax(summing[75,125])
@@ -75,7 +71,6 @@ echo "ron_virtual_ground_ohm = $&worst_summing"
 echo "ron_vrefp_ohm = $&worst_vrefp"
 echo "ron_vrefn_ohm = $&worst_vrefn"
 echo "ron_output_tg_ohm = $&worst_output"
-echo "ron_reset_tg_ohm = $&worst_reset"
 echo "ron_stage2_bottom_plate_ohm = $&worst_stage2_bottom"
 echo "ron_stage2_virtual_ground_ohm = $&worst_stage2_summing"
 echo "ron_stage2_vrefp_ohm = $&worst_stage2_vrefp"

@@ -6,11 +6,6 @@ xn b on a vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u 
 xp b onb a vdd sg13_lv_pmos w=6u l=0.5u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; 5 kohm at 0.6 V with the nmos, 2 ns with Cs2
 .ends output_switch
 
-.subckt reset_switch a b on onb vdd vss
-xn b on a vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; Cd2 reset at 0.5 V
-xp b onb a vdd sg13_lv_pmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; 10 kohm, 0.6 ns with Cd2 in series
-.ends reset_switch
-
 .subckt stage2_bottom_switch a b on vss
 xn a on b vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 2 kohm at 0.2 V, 1 ns with Cs2 and Cd2
 .ends stage2_bottom_switch
@@ -49,14 +44,18 @@ xsampling_p inp sample_plate_p phi1d phi1db vdd vss output_switch
 xsampling_n inn sample_plate_n phi1d phi1db vdd vss output_switch
 xshort sample_plate_n sample_plate_p phi2d phi2db vdd vss output_switch
 
-* Cd2 input plates, reset together, then to the references by the bit
-xreset dac_plate_n dac_plate_p phi1d phi1db vdd vss reset_switch
+* Cd2 samples the first integrator too, then takes the references by the bit
+* Its input plates are driven at a 0.5 V common mode in both phases. That is what holds the
+* summing nodes at VREFN, since the shorted Cs2 plates float in phase 2. Cd2 therefore counts
+* towards c2, and Cs2 is 7 units where the coefficient alone would need 10.
+xdac_sampling_p inp dac_plate_p phi1d phi1db vdd vss output_switch
+xdac_sampling_n inn dac_plate_n phi1d phi1db vdd vss output_switch
 xvrefp_p dac_plate_p vrefp positive_vrefp_b vdd stage2_vrefp_switch
 xvrefn_p dac_plate_p vrefn positive_vrefn vss stage2_vrefn_switch
 xvrefp_n dac_plate_n vrefp negative_vrefp_b vdd stage2_vrefp_switch
 xvrefn_n dac_plate_n vrefn negative_vrefn vss stage2_vrefn_switch
 
-* Cs2 positive, 10 units
+* Cs2 positive, 7 units
 xsample_p1 bottom_plate_p sample_plate_p cap_cmim w=5.11u l=5.11u
 xsample_p2 bottom_plate_p sample_plate_p cap_cmim w=5.11u l=5.11u
 xsample_p3 bottom_plate_p sample_plate_p cap_cmim w=5.11u l=5.11u
@@ -64,16 +63,13 @@ xsample_p4 bottom_plate_p sample_plate_p cap_cmim w=5.11u l=5.11u
 xsample_p5 bottom_plate_p sample_plate_p cap_cmim w=5.11u l=5.11u
 xsample_p6 bottom_plate_p sample_plate_p cap_cmim w=5.11u l=5.11u
 xsample_p7 bottom_plate_p sample_plate_p cap_cmim w=5.11u l=5.11u
-xsample_p8 bottom_plate_p sample_plate_p cap_cmim w=5.11u l=5.11u
-xsample_p9 bottom_plate_p sample_plate_p cap_cmim w=5.11u l=5.11u
-xsample_p10 bottom_plate_p sample_plate_p cap_cmim w=5.11u l=5.11u
 
 * Cd2 positive, 3 units
 xdac_p1 bottom_plate_p dac_plate_p cap_cmim w=5.11u l=5.11u
 xdac_p2 bottom_plate_p dac_plate_p cap_cmim w=5.11u l=5.11u
 xdac_p3 bottom_plate_p dac_plate_p cap_cmim w=5.11u l=5.11u
 
-* Cs2 negative, 10 units
+* Cs2 negative, 7 units
 xsample_n1 bottom_plate_n sample_plate_n cap_cmim w=5.11u l=5.11u
 xsample_n2 bottom_plate_n sample_plate_n cap_cmim w=5.11u l=5.11u
 xsample_n3 bottom_plate_n sample_plate_n cap_cmim w=5.11u l=5.11u
@@ -81,9 +77,6 @@ xsample_n4 bottom_plate_n sample_plate_n cap_cmim w=5.11u l=5.11u
 xsample_n5 bottom_plate_n sample_plate_n cap_cmim w=5.11u l=5.11u
 xsample_n6 bottom_plate_n sample_plate_n cap_cmim w=5.11u l=5.11u
 xsample_n7 bottom_plate_n sample_plate_n cap_cmim w=5.11u l=5.11u
-xsample_n8 bottom_plate_n sample_plate_n cap_cmim w=5.11u l=5.11u
-xsample_n9 bottom_plate_n sample_plate_n cap_cmim w=5.11u l=5.11u
-xsample_n10 bottom_plate_n sample_plate_n cap_cmim w=5.11u l=5.11u
 
 * Cd2 negative, 3 units
 xdac_n1 bottom_plate_n dac_plate_n cap_cmim w=5.11u l=5.11u
@@ -135,8 +128,8 @@ xintegrate_n19 ota_inp outn cap_cmim w=5.11u l=5.11u
 xintegrate_n20 ota_inp outn cap_cmim w=5.11u l=5.11u
 
 * estimated lower-plate and wiring loads, 1% of the capacitor on its driven side
-csample_p sample_plate_p vss 4f ; estimate
-csample_n sample_plate_n vss 4f ; estimate
+csample_p sample_plate_p vss 3f ; estimate
+csample_n sample_plate_n vss 3f ; estimate
 cdac_p dac_plate_p vss 1.2f ; estimate
 cdac_n dac_plate_n vss 1.2f ; estimate
 coutput_p outp vss 8f ; estimate

@@ -4,7 +4,9 @@ Design review
 The plan of chudsm was reviewed before any circuit was designed, by readers who had only the
 specification and the plan and who worked concrete failing cases through it. Nothing was simulated
 in that review except one short numpy run of the ideal loop. A second reading of the plan added
-cases 11 to 14. Each case is kept below with the fix we made and the test or run that covers it,
+cases 11 to 14. Case 15 is a fault of the plan that the first transistor cut showed. Its fix
+changed the second stage's capacitors, and a fresh reviewer given the specification and the
+changed plan worked cases 16 to 18 through it. Each case is kept below with the fix we made and the test or run that covers it,
 and with the landing that brings that test.
 
 .. list-table::
@@ -115,3 +117,35 @@ and with the landing that brings that test.
      - ``int1_settle`` also measures transferred charge against step size at both signs.
      - The project row ``int1_charge_linearity`` (0.1% from a line at every corner). Passing the
        figure to the model comes with the model. In this landing.
+   * - 15
+     - The plan shorts the Cs2 input plates in phase 2 and resets Cd2 by shorting its plates in
+       phase 1. Neither capacitor then ties the second stage's summing nodes to a driven level, so
+       their common mode drifts with switch charge injection (0.163 V off VREFN at slow_cold).
+     - high
+     - Cd2 samples I1 in phase 1 in place of the reset, so its plates are driven in both phases.
+       Cs2 becomes 7 units to keep c2 = 0.5, and b2 stays 0.15.
+     - The ``step`` bench prints ``i2_summing_offset_v``, and ``ota_loop`` fails when either
+       amplifier's inputs sit more than 30 mV off VREFN. In this landing.
+   * - 16
+     - With only Cd2 driven in both phases, the summing common mode settles at VREFN plus the I1
+       common-mode error plus the switch charge over Cd2, about 8 mV per fC, and no bench held
+       it against the OTA2 input range.
+     - low
+     - No further change in this landing. A 0.5 V node for the Cs2 plates would need a new
+       reference net and is kept as an option.
+     - The project row ``stage2_summing_common_mode`` holds the offset to 50 mV at every corner,
+       and ``ota_loop`` fails beyond 30 mV. In this landing.
+   * - 17
+     - The first ``step`` figure for case 15 was read 20 to 80 clocks after the ramp, where the
+       start-up residue of the summing common mode still shows, so it is not an equilibrium value.
+     - low
+     - The figure is read over the last 20 of the 60 clocks after the step.
+     - ``stage2_summing_common_mode``. In this landing. Runs after the specification's 10 us ramp
+       and at ff, 1.08 V and 125 C were not made.
+   * - 18
+     - Parts of the plan still read c2 as Cs2 / Ci2, which is now 0.35. A model reading it that
+       way would show 1 dB more SQNR and half the real I2 swing.
+     - low
+     - The model must take c2 as (Cs2 + Cd2) / Ci2. One Cd2 unit still breaks the loop (c2 = 0.4,
+       b2 = 0.05), so the planted model fault stands.
+     - Comes with the model. The rule stands in the open item of ``model``.

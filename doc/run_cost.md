@@ -1,38 +1,32 @@
 # Run cost of the modulator bench
 
-The whole-modulator transient is the longest run of the sign-off, so we measured it before setting
-its time-out. All runs below are on the schematic, single-threaded ngspice 45, on an 8-core machine.
+The whole-modulator transient is the longest run of the sign-off, so we measured it before setting its time-out. All runs below are on the schematic, single-threaded ngspice 45, on an 8-core machine.
 
 ## 24-clock timing run
 
-`make timing` runs the `modulator_timing` bench (the modulator deck cut to 24 clocks, 4 discarded)
-at typical. We used it to choose the time step and tolerance of the long run.
+`make timing` runs the `modulator_timing` bench (the modulator deck cut to 24 clocks, 4 discarded) at typical. We used it to choose the time step and tolerance of the long run.
 
 | Deck setting | Steps per clock | ms per step | Wall time | I1 RMS |
 |---|---|---|---|---|
-| `.tran 0.2n`, reltol 1e-4 | 1792 | 3.22 | 141 s | 73.50 mV |
-| `.tran 2n`, reltol 1e-4 | 791 | 4.32 | 86 s | 73.48 mV |
-| `.tran 2n`, reltol 1e-3 | 374 | 4.85 | 46 s | 73.47 mV |
+| `.tran 0.2n`, gear, reltol 1e-4 | 1792 | 3.22 | 141 s | 73.50 mV |
+| `.tran 2n`, gear, reltol 1e-4 | 791 | 4.32 | 86 s | 73.48 mV |
+| `.tran 2n`, gear, reltol 1e-3 | 374 | 4.85 | 46 s | 73.47 mV |
+| `.tran 2n`, trapezoidal, reltol 1e-3, abstol 1e-10, KLU, 1 TΩ shunts (the deck now) | 247 | 3.47 | 23 s | 73.62 mV |
 
-A print step of 0.2 ns caps the internal step at 0.2 ns, which forces about 1000 steps through each
-quiet phase. With 2 ns the edges still get fine steps from the truncation-error control. The density
-was identical in all three runs and I1 RMS moved by 0.04%, so the modulator deck uses `.tran 2n`
-with reltol 1e-3. The block benches keep the tighter tolerances that their own figures need.
+The first three rows are from the first second stage and the last from the present one, so their I1 differs slightly. A print step of 0.2 ns caps the internal step at 0.2 ns, which forces about 1000 steps through each quiet phase. With 2 ns the edges still get fine steps from the truncation-error control. Within each circuit the density was the same in every run and I1 RMS moved by less than 0.05%, so the modulator deck uses `.tran 2n` with reltol 1e-3. The change from gear to trapezoidal integration, KLU and the shunts is explained in the note on the modulator's time-step stops. On the same deck trapezoidal and gear both kept every bit of a reltol 1e-5 reference and came within 0.4 mV of its I1. The block benches keep the tighter tolerances that their own figures need.
 
 ## 240-clock runs
 
-| Run | Corner | Steps per clock | ms per step | Wall time |
-|---|---|---|---|---|
-| `make modulator` (typical and 5 mismatch samples at once, with 2 other ngspice runs on the machine) | typical | 343 | 4.83 | 7 min 19 s |
-| `signoff sim ... modulator --corner slow_cold --samples 0` | slow_cold | 333 | 4.93 | 6 min 39 s |
-| `signoff sim ... modulator --corner fast_hot --samples 0` | fast_hot | 336 | 4.55 | 6 min 10 s |
+`signoff sim signoff/chudsm.toml modulator --corner typical,slow_cold,fast_hot -j 8`, the present deck, 18 runs (each corner and its five mismatch samples), eight at a time:
 
-Each 240-clock run is about 82,000 steps. We set `minutes = 20` on the modulator bench, about three
-times the longest run, so that a run on a loaded or slower machine is not cut off while a hung one
-still fails well inside the CI limit.
+| Corner | Steps per clock | ms per step | Transient time of one run |
+|---|---|---|---|
+| typical | 216 to 225 | 3.8 to 4.1 | 206 s nominal |
+| slow_cold | 214 to 220 | 3.8 to 4.1 | 201 s nominal |
+| fast_hot | 218 to 222 | 3.4 to 4.0 | 194 s nominal |
+
+The 18 runs took 10 minutes of wall time in three rounds of about 3.5 minutes. Each run is about 53,000 steps. We set `minutes = 20` on the modulator bench, about five times the longest run, so that a run on a loaded or slower machine is not cut off while a hung one still fails well inside the CI limit.
 
 ## CI wall time
 
-The sign-off runs eight modulator transients (three corners and five mismatch samples) on eight
-cores next to the short block benches. The wall time of the whole CI run is recorded in the README
-with its verdict.
+The sign-off runs the 18 modulator transients next to the block benches, the settling benches and the planted faults on eight cores. The wall time of the whole CI run is in the README with its verdict.

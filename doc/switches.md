@@ -9,8 +9,7 @@ The integrators use plain MOS switches with no clock boosting. Each switch sits 
 | Cs1 bottom plate to the summing node (φ2) | `summing_switch` | nMOS 6/0.13 um | 0.2 V |
 | Cs1 input plate to VREFP | `vrefp_switch` | pMOS 20/0.13 um | 0.8 V |
 | Cs1 input plate to VREFN | `vrefn_switch` | nMOS 6/0.13 um | 0.2 V |
-| Cs2 input plate to I1, and the φ2 short of the Cs2 plates | `output_switch` | nMOS 4/0.5 um with pMOS 6/0.5 um | 0.3 to 0.7 V |
-| Cd2 plate reset (φ1d) | `reset_switch` | nMOS 2/0.5 um with pMOS 3/0.5 um | 0.2 to 0.8 V |
+| Cs2 and Cd2 input plates to I1, and the φ2 short of the Cs2 plates | `output_switch` | nMOS 4/0.5 um with pMOS 6/0.5 um | 0.3 to 0.7 V |
 | second-stage bottom plates to VREFN (φ1) | `stage2_bottom_switch` | nMOS 1/0.13 um | 0.2 V |
 | second-stage bottom plates to the summing node (φ2) | `stage2_summing_switch` | nMOS 2/0.13 um | 0.2 V |
 | Cd2 plate to VREFP | `stage2_vrefp_switch` | pMOS 4/0.13 um | 0.8 V |
@@ -32,7 +31,6 @@ Worst on-resistance in Ω, from the schematic (`switches` bench):
 | ron_vrefp_ohm | 500 | 439 | 309 | 225 |
 | ron_vrefn_ohm | 500 | 316 | 176 | 155 |
 | ron_output_tg_ohm | | 5000 | 1739 | 1114 |
-| ron_reset_tg_ohm | | 10000 | 4295 | 2525 |
 | ron_stage2_bottom_plate_ohm | | 2313 | 1199 | 1009 |
 | ron_stage2_virtual_ground_ohm | | 1017 | 551 | 477 |
 | ron_stage2_vrefp_ohm | | 2190 | 1538 | 1117 |
@@ -40,4 +38,4 @@ Worst on-resistance in Ω, from the schematic (`switches` bench):
 
 Every first-stage switch meets its budget at slow_cold. The input transmission gate is weakest near 0.66 V, where both devices have little overdrive. At slow_cold the input network (1 kΩ source, input gate and bottom-plate switch with Cs1) has a time constant of 5.5 ns, so 9 τ takes 49 ns of the 88 ns phase.
 
-The second stage has no budget of its own in the architecture. Its switches were sized for time constants well under the phase with its smaller capacitors: 2 ns for Cs2 behind the output gate and 1.2 ns for Cs2 and Cd2 behind the bottom-plate switch at slow_cold.
+The second stage has no budget of its own in the architecture. Its switches were sized for time constants well under the phase with its smaller capacitors: 1.4 ns for Cs2 and 0.6 ns for Cd2 behind their output gates, and 1.2 ns for Cs2 and Cd2 behind the bottom-plate switch at slow_cold.

@@ -6,12 +6,12 @@ The first cut of `int1_settle` ramped the supply from zero with I1 preset by ini
 
 ## Fix
 
-- The deck now starts at full supply with every floating node set: the outputs at the I1 preset, the summing nodes and bottom plates at VREFN, the second-stage sampling plates at 0.5 V and the CMFB control net at a straight-line fit of its settled level against the supply.
-- Eight warm-up clocks at four times the clock rate and two neutral clocks settle the rest. At the first step the output common mode is within 3 mV of 0.5 V and the summing nodes within 0.5 mV of VREFN at typical.
+- The deck now starts at full supply with every floating node set: the outputs at 0.5 V, the summing nodes and bottom plates at VREFN, the second-stage sampling plates at 0.5 V and the CMFB control net at a straight-line fit of its settled level against the supply.
+- Eight warm-up clocks at four times the clock rate settle the rest, and the first of two neutral clocks integrates the I1 preset. At the first step the output common mode is within 6 mV of 0.5 V and the summing nodes within 3 mV of VREFN at typical.
 - The deck checks both at every sample and fails beyond 30 mV, so an unsettled start can no longer pass as a settling error.
-- The slow copy stops after its second step, the last one that error_pct uses. The fast copy still takes all eight steps for the charge linearity.
+- The circuit is simulated once at the clock rate and once with the measured clocks eight times slower, each run holding one copy. The slow run stops after its second step, the last one that error_pct uses. The deck takes 2.2 min at typical.
 
-With the fix error_pct reads 0.013% at typical.
+With the fix error_pct reads 0.008% at typical.
 
 ## Run
 
