@@ -25,8 +25,9 @@ and with the landing that brings that test.
      - ``ota`` brings out ``cmfb``. Each small-signal bench runs a clocked transient first and then
        holds ``cmfb`` and the OTA inputs through 1 TΩ at the values found.
      - ``ota_ac`` and ``ota_loop`` print their output common mode and fail beyond 10 mV of target.
-       The planted fault ``ota_ac_without_hold`` removes the hold and must fail ``ota_gain``.
-       In this landing.
+       The planted fault ``ota_ac_without_hold`` removes the hold. The bench then stops on that
+       check and prints no gain, which signoff does not count as a catch of ``ota_gain``, so the
+       fault is a listed miss in the open items. In this landing.
    * - 2
      - The settling budget left out the kick of the virtual ground (about 0.42 V on the worst step).
        At slow_cold the OTA slews for most of the phase and misses 0.1%.

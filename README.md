@@ -92,7 +92,8 @@ TABLE PNG` draws the plot of the results from the `modulator.table` of a modulat
 
 CI (`.ci/run`) installs what is missing, builds the Python environment, runs `make test`, prints
 `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. It passes on SIGNOFF
-PASS or SIGNOFF OPEN.
+PASS or SIGNOFF OPEN, and the verdict stays SIGNOFF OPEN while `signoff/pending` has rows. A whole
+run takes about 8 minutes on 8 cores (the run-cost note in `doc/` has the measurement).
 
 ## Layout of the repository
 

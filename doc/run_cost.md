@@ -29,4 +29,4 @@ The 18 runs took 10 minutes of wall time in three rounds of about 3.5 minutes. E
 
 ## CI wall time
 
-The sign-off runs the 18 modulator transients next to the block benches, the settling benches and the planted faults on eight cores. The wall time of the whole CI run is in the README with its verdict.
+The sign-off runs the 18 modulator transients next to the block benches, the settling benches and the planted faults on eight cores. The whole of `.ci/run` on a fresh clone of commit 5126b23, with an empty HOME, took 7 min 53 s, of which the spec rows took 433 s and the planted faults 28 s. That run ended SIGNOFF FAIL on one planted fault, `ota_ac_without_hold`, which is now listed as a miss in the open items.
