@@ -6,8 +6,9 @@ specification and the plan and who worked concrete failing cases through it. Not
 in that review except one short numpy run of the ideal loop. A second reading of the plan added
 cases 11 to 14. Case 15 is a fault of the plan that the first transistor cut showed. Its fix
 changed the second stage's capacitors, and a fresh reviewer given the specification and the
-changed plan worked cases 16 to 18 through it. Each case is kept below with the fix we made and the test or run that covers it,
-and with the landing that brings that test.
+changed plan worked cases 16 to 18 through it, by hand and with short numpy charge models of the
+second stage and the ideal loop, without transistor runs. Each case is kept below with the fix we
+made and the test or run that covers it, and with the landing that brings that test.
 
 .. list-table::
    :header-rows: 1
@@ -44,8 +45,8 @@ and with the landing that brings that test.
      - ``ota_ac`` prints the gain at ±0.14 V. The ``step`` bench prints the transistor peaks of I1
        and I2. The model's clip level comes with the model.
    * - 4
-     - Quantization noise of the ideal loop peaks at 85 to 86 dB, not above 95 dB, so the budget
-       has about 5 dB of margin on 78 dB and the 84 dB stretch is lost.
+     - Quantization noise of the ideal loop (numpy model) peaks at 85 to 86 dB, not above 95 dB,
+       so the budget has about 5 dB of margin on 78 dB and the 84 dB stretch is lost.
      - medium
      - Cs1 stays 1.5 pF. The stretch row is expected unmet and stays printed.
      - A unit test of the model. Comes with the model.
@@ -121,7 +122,8 @@ and with the landing that brings that test.
    * - 15
      - The plan shorts the Cs2 input plates in phase 2 and resets Cd2 by shorting its plates in
        phase 1. Neither capacitor then ties the second stage's summing nodes to a driven level, so
-       their common mode drifts with switch charge injection (0.163 V off VREFN at slow_cold).
+       their common mode drifts with switch charge injection (0.163 V off VREFN at slow_cold in
+       the ``step`` bench, schematic).
      - high
      - Cd2 samples I1 in phase 1 in place of the reset, so its plates are driven in both phases.
        Cs2 becomes 7 units to keep c2 = 0.5, and b2 stays 0.15.
@@ -129,7 +131,8 @@ and with the landing that brings that test.
        amplifier's inputs sit more than 30 mV off VREFN. In this landing.
    * - 16
      - With only Cd2 driven in both phases, the summing common mode settles at VREFN plus the I1
-       common-mode error plus the switch charge over Cd2, about 8 mV per fC, and no bench held
+       common-mode error plus the switch charge over Cd2, about 8 mV per fC in the reviewer's
+       charge model, and no bench held
        it against the OTA2 input range.
      - low
      - No further change in this landing. A 0.5 V node for the Cs2 plates would need a new
@@ -145,7 +148,7 @@ and with the landing that brings that test.
        and at ff, 1.08 V and 125 C were not made.
    * - 18
      - Parts of the plan still read c2 as Cs2 / Ci2, which is now 0.35. A model reading it that
-       way would show 1 dB more SQNR and half the real I2 swing.
+       way would show 1 dB more SQNR and half the real I2 swing (ideal loop in numpy).
      - low
      - The model must take c2 as (Cs2 + Cd2) / Ci2. One Cd2 unit still breaks the loop (c2 = 0.4,
        b2 = 0.05), so the planted model fault stands.

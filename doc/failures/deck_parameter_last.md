@@ -10,4 +10,4 @@ We renamed the parameter to `finish`. Both decks start.
 
 ## Run
 
-A first run of the `step` deck at typical, outside the project benches.
+A first run of the `step` deck at typical, outside the project benches, on the schematic.
