@@ -4,7 +4,7 @@ SIGNOFF := signoff
 CONFIG := signoff/chudsm.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup modulator test signoff timing switches step clean
+.PHONY: all setup modulator test signoff timing transfer switches step clean
 
 all: test
 
@@ -18,7 +18,7 @@ setup: $(VENV)/installed
 
 # MAIN JOB AND TESTS
 modulator: setup
-	$(SIGNOFF) sim $(CONFIG) modulator --corner typical
+	$(SIGNOFF) sim $(CONFIG) modulator_run --corner typical
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -29,6 +29,10 @@ signoff: setup
 # RECORDED RUNS
 timing: setup
 	$(SIGNOFF) sim $(CONFIG) modulator_timing --corner typical
+
+transfer: setup
+	$(SIGNOFF) sim $(CONFIG) transfer_minus_70 transfer_minus_47 transfer_minus_23 transfer_zero \
+		transfer_plus_23 transfer_plus_47 transfer_plus_70 --corner typical,slow_cold --out build/transfer -j 4
 
 switches: setup
 	$(SIGNOFF) sim $(CONFIG) switches --corner slow_cold

@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from time import monotonic
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +13,7 @@ FULL_SCALE = 0.6
 INPUT_FRACTION = 0.25
 CLOCKS = 240
 DISCARDED = 40
+TRANSFER_TOLERANCE = 0.02
 RAMP = 1e-6
 COLUMNS = ("phi1", "bit", "i1", "idd")
 NGSPICE_FAULTS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
@@ -22,11 +24,11 @@ class MeasurementError(Exception):
     pass
 
 
-def deck(header, netlist, clocks, fclk, vicm, vdd, table):
+def deck(header, netlist, clocks, fclk, vicm, vdd, table, fraction=INPUT_FRACTION):
     period = 1 / fclk
     stop = RAMP + (clocks + 0.75) * period
-    differential = INPUT_FRACTION * FULL_SCALE
-    return f"""chudsm at {INPUT_FRACTION} of full scale, {clocks} clocks
+    differential = fraction * FULL_SCALE
+    return f"""chudsm at {fraction} of full scale, {clocks} clocks
 .include "{header}"
 .include "{netlist}"
 .include "{ROOT}/circuits/integrator1.sp"
@@ -147,33 +149,46 @@ def measure(time, waves, vdd, clocks, discarded, guard=1e-9):
     }
 
 
-def simulate(folder, clocks):
+def transfer(density, fraction):
+    """The ideal density of a single-bit modulator at a DC input, and the error of the density against it."""
+    expected = (1 + fraction) / 2
+    return expected, density - expected
+
+
+def simulate(folder, clocks, fraction=INPUT_FRACTION):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd, fclk, vicm = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VDD", "FCLK", "VICM"))
     table = folder / "modulator.table"
     table.unlink(missing_ok=True)
     path = folder / "modulator.sp"
-    path.write_text(deck(header, netlist, clocks, fclk, vicm, vdd, table))
+    path.write_text(deck(header, netlist, clocks, fclk, vicm, vdd, table, fraction))
     log = folder / "modulator.log"
+    start = monotonic()
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    wall = monotonic() - start
     text = log.read_text(errors="replace")
     if done.returncode != 0 or (fault := NGSPICE_FAULTS.search(text)):
         cause = fault[0] if done.returncode == 0 else f"exit code {done.returncode}"
         raise MeasurementError(f"ngspice failed ({cause}); see {log}")
     steps = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
     seconds = re.search(r"Transient analysis time\s*=\s*([\d.eE+-]+)", text)
-    return vdd, table, steps and int(steps[1]), seconds and float(seconds[1])
+    return vdd, table, steps and int(steps[1]), seconds and float(seconds[1]), wall
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
+    parser.add_argument("--fraction", type=float, default=INPUT_FRACTION)
     parser.add_argument("--clocks", type=int, default=CLOCKS)
     parser.add_argument("--discarded", type=int, default=DISCARDED)
+    parser.add_argument("--check-transfer", action="store_true",
+                        help=f"fail when the density is more than {TRANSFER_TOLERANCE} from (1 + fraction) / 2")
     args = parser.parse_args(argv)
+    if not -1 < args.fraction < 1:
+        parser.error(f"--fraction {args.fraction} is outside full scale")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        vdd, table, steps, seconds = simulate(folder, args.clocks)
+        vdd, table, steps, seconds, wall = simulate(folder, args.clocks, args.fraction)
         time, waves = read_table(table)
         figures = measure(time, waves, vdd, args.clocks, args.discarded)
     except (MeasurementError, KeyError) as error:
@@ -183,8 +198,15 @@ def main(argv=None):
         figures["steps_per_clock"] = steps / args.clocks
     if steps and seconds:
         figures["ms_per_step"] = seconds / steps * 1e3
+    figures["wall_s"] = wall
+    if args.check_transfer:
+        figures["expected_density"], figures["density_error"] = transfer(figures["density"], args.fraction)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if args.check_transfer and abs(figures["density_error"]) > TRANSFER_TOLERANCE:
+        print(f"modulator bench failed: density {figures['density']:.4f} is more than {TRANSFER_TOLERANCE} from "
+              f"{figures['expected_density']:.4f} at {args.fraction} of full scale", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -150,3 +150,77 @@ def test_a_missing_corner_setting_fails(bench_environment, monkeypatch):
     fake_ngspice(bench_environment, "exit 0\n")
     monkeypatch.delenv("SIGNOFF_FCLK")
     assert modulator.main([]) == 1
+
+
+# TRANSFER
+
+@pytest.mark.parametrize("density, fraction, expected, error", [
+    (0.625, 0.25, 0.625, 0.0),
+    (0.36, -0.25, 0.375, -0.015),
+    (0.85, 0.7, 0.85, 0.0),
+    (0.5, 0.0, 0.5, 0.0),
+])
+def test_transfer_known_answers(density, fraction, expected, error):
+    assert modulator.transfer(density, fraction) == pytest.approx((expected, error), abs=1e-12)
+
+
+def test_transfer_catches_a_swapped_sign():
+    assert modulator.transfer(0.375, 0.25)[1] == pytest.approx(-0.25)
+
+
+def test_transfer_catches_a_halved_slope():
+    assert modulator.transfer(0.5 + 0.25 / 4, 0.25)[1] == pytest.approx(-0.0625)
+
+
+def fake_run(folder, table):
+    """An ngspice that writes a prepared table where the deck asks for it."""
+    fake_ngspice(folder, f"cp {table} {folder / 'modulator.table'}\necho 'Transient timepoints = 1000'\n")
+
+
+@pytest.mark.parametrize("pattern, fraction, status", [
+    ([1, 1, 0, 1, 0, 1, 1, 0], 0.25, 0),
+    ([1, 1, 0, 1, 0, 1, 1, 0], 0.22, 0),
+    ([1, 1, 0, 1, 0, 1, 1, 0], 0.28, 0),
+    ([1, 1, 0, 1, 0, 1, 1, 0], 0.2, 1),
+    ([1, 1, 0, 1, 0, 1, 1, 0], 0.3, 1),
+    ([1, 1, 0, 1, 0, 1, 1, 0], -0.25, 1),
+    ([1, 0], 0.0, 0),
+    ([1, 0, 0, 0], -0.5, 0),
+    ([1, 0, 0, 0], 0.5, 1),
+])
+def test_transfer_check_sets_the_status(bench_environment, capsys, pattern, fraction, status):
+    time, found = waves(pattern, 48)
+    write_table(bench_environment / "prepared.table", time, found)
+    fake_run(bench_environment, bench_environment / "prepared.table")
+    argv = ["--clocks", "48", "--discarded", "8", "--fraction", str(fraction), "--check-transfer"]
+    assert modulator.main(argv) == status
+    printed = capsys.readouterr().out
+    assert f"expected_density = {(1 + fraction) / 2:.6g}" in printed
+    assert "density_error = " in printed
+
+
+def test_without_the_check_a_far_density_passes(bench_environment):
+    time, found = waves([1, 0, 0, 0], 48)
+    write_table(bench_environment / "prepared.table", time, found)
+    fake_run(bench_environment, bench_environment / "prepared.table")
+    assert modulator.main(["--clocks", "48", "--discarded", "8", "--fraction", "0.5"]) == 0
+
+
+def test_the_fraction_reaches_the_deck(bench_environment):
+    fake_ngspice(bench_environment, "exit 0\n")
+    modulator.main(["--clocks", "24", "--discarded", "4", "--fraction", "-0.5"])
+    text = (bench_environment / "modulator.sp").read_text()
+    assert "{vicm + -0.15}" in text and "{vicm - -0.15}" in text
+
+
+@pytest.mark.parametrize("fraction", ["abc", "", "1", "-1.2", "nan"])
+def test_a_garbled_or_out_of_range_fraction_fails(bench_environment, fraction):
+    fake_ngspice(bench_environment, "exit 0\n")
+    with pytest.raises(SystemExit) as stop:
+        modulator.main(["--fraction", fraction])
+    assert stop.value.code == 2
+
+
+def test_a_failed_simulation_fails_the_transfer_check(bench_environment):
+    fake_ngspice(bench_environment, "echo 'doAnalyses: TRAN:  Timestep too small'\nexit 0\n")
+    assert modulator.main(["--clocks", "24", "--discarded", "4", "--fraction", "0.25", "--check-transfer"]) == 1
