@@ -4,7 +4,7 @@ SIGNOFF := signoff
 CONFIG := signoff/chudsm.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup modulator test signoff timing transfer switches step clean
+.PHONY: all setup modulator test signoff timing transfer switches step layout layout-plot clean
 
 all: test
 
@@ -39,6 +39,13 @@ switches: setup
 
 step: setup
 	$(SIGNOFF) sim $(CONFIG) step --corner typical
+
+# LAYOUT
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ota.py
+
+layout-plot: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
 
 clean:
 	rm -rf build

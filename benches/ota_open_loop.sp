@@ -1,0 +1,96 @@
+ota open-loop gain at the output common mode, bias pin fed at its design current
+.param period={1/fclk} width={period/2-4n}
+
+* SUPPLY, CLOCKS AND REFERENCES
+vsupply vdd 0 {vdd}
+vphi1 phi1 0 dc 0 pulse(0 {vdd} 1n 1n 1n {width} {period})
+vphi1b phi1b 0 dc {vdd} pulse({vdd} 0 1n 1n 1n {width} {period})
+vphi2 phi2 0 dc 0 pulse(0 {vdd} {period/2+1n} 1n 1n {width} {period})
+vphi2b phi2b 0 dc {vdd} pulse({vdd} 0 {period/2+1n} 1n 1n {width} {period})
+vrefp_source vrefp_supply 0 {vrefp}
+rrefp vrefp_supply vrefp 10
+crefp vrefp 0 100p
+vrefn_source vrefn_supply 0 {vrefn}
+rrefn vrefn_supply vrefn 10
+crefn vrefn 0 100p
+
+* DEVICE UNDER TEST
+ibias ota_bias 0 7.5u ; the current that cgm_bias sinks from OTA1's bias pin
+xota inp inn outp outn phi1 phi1b phi2 phi2b vrefp vrefn ota_bias cmfb vdd 0 ota
+
+* INPUTS
+vinp_source inp_drive 0 dc {vrefn} ac 0.5
+vinn_source inn_drive 0 dc {vrefn} ac -0.5
+* the input difference is set in mV on vdifference, so the alter values keep their resolution
+vdifference difference_mv 0 0
+einp inp_level inp_drive difference_mv 0 0.5e-3
+einn inn_level inn_drive difference_mv 0 -0.5e-3
+rinp inp_level inp 1k
+rinn inn_level inn 1k
+
+* CMFB HOLD
+* The hold is 100 Mohm, not 1 Tohm: gate leakage of tens of pA across 1 Tohm is tens of volts, and
+* the simulator's 1 pA current tolerance leaves volts of error on any source that carries it. A slow
+* common-mode servo behind the hold keeps the output common mode found in the transient.
+vcmfb_hold hold_level 0 {vdd-0.45}
+vocm_target ocm_target 0 0.5
+eocm_sense ocm_sense 0 value={(v(outp) + v(outn))/2}
+ecmfb_servo cmfb_servo hold_level ocm_sense ocm_target 0
+rcmfb_hold cmfb_servo cmfb 1e8
+
+.control
+save outp outn cmfb vdd
+tran 0.5n 8u
+let ocm = (v(outp) + v(outn))/2
+meas tran cmfb_found avg v(cmfb) from=7.609375u to=8u
+meas tran ocm_transient avg ocm from=7.609375u to=8u
+let high = vecmax(v(vdd))
+set high = "$&high"
+set cmfb_found = "$&cmfb_found"
+set ocm_transient = "$&ocm_transient"
+
+* hold cmfb at the value found, phase 1 switches closed
+alter vphi1 dc = $high
+alter vphi1b dc = 0
+alter vphi2 dc = 0
+alter vphi2b dc = $high
+alter vcmfb_hold dc = $cmfb_found
+alter vocm_target dc = $ocm_transient
+alter @ecmfb_servo[gain] = 10
+op
+let ocm_op = (v(outp) + v(outn))/2
+echo "output_cm = $&ocm_op"
+if abs(ocm_op - 0.5) > 0.01
+  echo "Error: output common mode $&ocm_op V, more than 10 mV from 0.5 V"
+end
+
+ac dec 10 1 1e9
+let gain = db(v(outp) - v(outn))
+meas ac gain_db find gain at=10
+let slope = 10^(gain_db/20)
+set slope = "$&slope"
+
+* swing point, 0.14 V per side, found by secant steps on the input difference
+let difference = 280/$slope
+set difference = "$&difference"
+set last_difference = 0
+set last_output = 0
+repeat 6
+  alter vdifference dc = $difference
+  op
+  let output = v(outp) - v(outn)
+  let next = $difference + (0.28 - output)*($difference - $last_difference)/(output - $last_output)
+  set last_difference = $difference
+  set last_output = "$&output"
+  set difference = "$&next"
+end
+echo "swing_output_v = $last_output"
+let miss = abs($last_output - 0.28)
+if miss > 0.002
+  echo "Error: swing point not reached, differential output $last_output V"
+end
+ac dec 10 1 1e9
+let gain = db(v(outp) - v(outn))
+meas ac gain_swing_db find gain at=10
+.endc
+.end
