@@ -15,6 +15,8 @@ CLOCKS = 240
 DISCARDED = 40
 TRANSFER_TOLERANCE = 0.02
 RAMP = 1e-6
+MARK_SPACING = 0.2e-9
+MARK_WINDOW = 6e-9
 COLUMNS = ("phi1", "bit", "i1", "idd")
 NGSPICE_FAULTS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
                             r"interrupted due to error|Unable to open|no such vector")
@@ -24,10 +26,17 @@ class MeasurementError(Exception):
     pass
 
 
+def edge_marks(period, spacing=MARK_SPACING, window=MARK_WINDOW):
+    """Times in one clock period at the given spacing, from each clock edge to the end of the window after it."""
+    count = int(round(window / spacing))
+    return [edge + index * spacing for edge in (0, period / 2) for index in range(count + 1)] + [period]
+
+
 def deck(header, netlist, clocks, fclk, vicm, vdd, table, fraction=INPUT_FRACTION):
     period = 1 / fclk
     stop = RAMP + (clocks + 0.75) * period
     differential = fraction * FULL_SCALE
+    marks = " ".join(f"{time:.12g} 0" for time in edge_marks(period))
     return f"""chudsm at {fraction} of full scale, {clocks} clocks
 .include "{header}"
 .include "{netlist}"
@@ -50,6 +59,14 @@ crefn vrefn 0 1n
 vclock clock_source 0 pulse(0 {vdd} {RAMP} 1n 1n {period / 2 - 1e-9} {period})
 rclock clock_source clk 50
 
+* TIME-STEP MARKS
+* Each corner of this flat source is a breakpoint, so the time step stays short for 6 ns after
+* every clock edge. Longer steps across the switching of the clock generator and the comparator
+* let Newton's iterates run away, because the kit's PSP model has no voltage limiting. A run
+* that overflowed to NaN stopped with a time step too small, as ngspice retries from the NaN.
+vmarks marks 0 pwl({marks}) r=0 td={RAMP}
+rmarks marks 0 1k
+
 * INPUT, 1 KOHM PER SIDE
 vinp inp_source 0 {{vicm + {differential / 2}}}
 rinp inp_source inp 1k
@@ -59,8 +76,8 @@ rinn inn_source inn 1k
 xdut vdd 0 clk inp inn vrefp vrefn bit chudsm
 cbit bit 0 20f ; next stage input, estimate
 
-* Trapezoidal integration, because with gear some mismatch draws stopped with a time step too
-* small just after a falling clock edge. The shunts give floating nets a DC path.
+* Trapezoidal integration takes a third fewer time points than gear for the same bits and I1.
+* The shunts give floating nets a DC path.
 .options method=trap reltol=1e-3 abstol=1e-10 klu rshunt=1e12
 .tran 2n {stop}
 .save v(xdut.phi1) v(bit) v(xdut.i1p) v(xdut.i1n) i(vsupply)

@@ -224,3 +224,27 @@ def test_a_garbled_or_out_of_range_fraction_fails(bench_environment, fraction):
 def test_a_failed_simulation_fails_the_transfer_check(bench_environment):
     fake_ngspice(bench_environment, "echo 'doAnalyses: TRAN:  Timestep too small'\nexit 0\n")
     assert modulator.main(["--clocks", "24", "--discarded", "4", "--fraction", "0.25", "--check-transfer"]) == 1
+
+
+# TIME-STEP MARKS
+
+@pytest.mark.parametrize("period", [PERIOD, 2 * PERIOD])
+def test_marks_follow_both_clock_edges(period):
+    marks = modulator.edge_marks(period)
+    after_rise = [time for time in marks if time <= modulator.MARK_WINDOW + 1e-15]
+    after_fall = [time - period / 2 for time in marks if period / 2 <= time < period]
+    assert after_rise == pytest.approx(np.arange(31) * 0.2e-9, abs=1e-15)
+    assert after_fall == pytest.approx(np.arange(31) * 0.2e-9, abs=1e-15)
+    assert marks[-1] == period
+    assert np.all(np.diff(marks) > 0)
+
+
+def test_marks_repeat_each_clock_from_the_first_edge(bench_environment):
+    fake_ngspice(bench_environment, "exit 0\n")
+    modulator.main(["--clocks", "24", "--discarded", "4"])
+    text = (bench_environment / "modulator.sp").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("vmarks"))
+    values = [float(word) for word in line.split("pwl(")[1].split(")")[0].split()]
+    assert values[-2] == pytest.approx(PERIOD, rel=1e-12)
+    assert line.endswith(f"r=0 td={modulator.RAMP}")
+    assert f"pulse(0 1.2 {modulator.RAMP} " in text
