@@ -85,16 +85,38 @@ xintegrator inp inn outp outn phi1 phi1b phi1d phi1db phi2 phi2b
 xload_p outp load_plate_p phi1d phi1db vdd 0 output_switch
 xload_n outn load_plate_n phi1d phi1db vdd 0 output_switch
 xload_short load_plate_n load_plate_p phi2d phi2db vdd 0 output_switch
-cload_p load_plate_p load_bottom_p 0.28p
-cload_n load_plate_n load_bottom_n 0.28p
+* Cs2, 7 units a side as drawn in integrator2, upper plate on the summing side
+xload_sample_p1 load_bottom_p load_plate_p cap_cmim w=5.11u l=5.11u
+xload_sample_p2 load_bottom_p load_plate_p cap_cmim w=5.11u l=5.11u
+xload_sample_p3 load_bottom_p load_plate_p cap_cmim w=5.11u l=5.11u
+xload_sample_p4 load_bottom_p load_plate_p cap_cmim w=5.11u l=5.11u
+xload_sample_p5 load_bottom_p load_plate_p cap_cmim w=5.11u l=5.11u
+xload_sample_p6 load_bottom_p load_plate_p cap_cmim w=5.11u l=5.11u
+xload_sample_p7 load_bottom_p load_plate_p cap_cmim w=5.11u l=5.11u
+xload_sample_n1 load_bottom_n load_plate_n cap_cmim w=5.11u l=5.11u
+xload_sample_n2 load_bottom_n load_plate_n cap_cmim w=5.11u l=5.11u
+xload_sample_n3 load_bottom_n load_plate_n cap_cmim w=5.11u l=5.11u
+xload_sample_n4 load_bottom_n load_plate_n cap_cmim w=5.11u l=5.11u
+xload_sample_n5 load_bottom_n load_plate_n cap_cmim w=5.11u l=5.11u
+xload_sample_n6 load_bottom_n load_plate_n cap_cmim w=5.11u l=5.11u
+xload_sample_n7 load_bottom_n load_plate_n cap_cmim w=5.11u l=5.11u
+cload_plate_p load_plate_p 0 3f ; estimate, as in integrator2
+cload_plate_n load_plate_n 0 3f ; estimate, as in integrator2
 xload_dac_p outp dac_plate_p phi1d phi1db vdd 0 output_switch
 xload_dac_n outn dac_plate_n phi1d phi1db vdd 0 output_switch
 xload_vrefp_p dac_plate_p vrefp positive_vrefp_b vdd stage2_vrefp_switch
 xload_vrefn_p dac_plate_p vrefn positive_vrefn 0 stage2_vrefn_switch
 xload_vrefp_n dac_plate_n vrefp negative_vrefp_b vdd stage2_vrefp_switch
 xload_vrefn_n dac_plate_n vrefn negative_vrefn 0 stage2_vrefn_switch
-cload_dac_p dac_plate_p load_bottom_p 0.12p
-cload_dac_n dac_plate_n load_bottom_n 0.12p
+* Cd2, 3 units a side
+xload_dac_p1 load_bottom_p dac_plate_p cap_cmim w=5.11u l=5.11u
+xload_dac_p2 load_bottom_p dac_plate_p cap_cmim w=5.11u l=5.11u
+xload_dac_p3 load_bottom_p dac_plate_p cap_cmim w=5.11u l=5.11u
+xload_dac_n1 load_bottom_n dac_plate_n cap_cmim w=5.11u l=5.11u
+xload_dac_n2 load_bottom_n dac_plate_n cap_cmim w=5.11u l=5.11u
+xload_dac_n3 load_bottom_n dac_plate_n cap_cmim w=5.11u l=5.11u
+cload_dac_plate_p dac_plate_p 0 1.2f ; estimate, as in integrator2
+cload_dac_plate_n dac_plate_n 0 1.2f ; estimate, as in integrator2
 xload_bottom_p load_bottom_p vrefn phi1 0 stage2_bottom_switch
 xload_bottom_n load_bottom_n vrefn phi1 0 stage2_bottom_switch
 xload_summing_p load_bottom_p vrefn phi2 0 stage2_summing_switch

@@ -128,6 +128,13 @@ eocm_second second_ocm 0 value={(v(second_outp) + v(second_outn))/2}
 eservo_second second_servo second_level second_ocm second_target 0
 rcmfb_second second_servo second_cmfb 1e8
 
+* OPERATING POINT
+* Each op and ac below solves the operating point again. With the 100 Mohm holds the amplifiers also
+* have a solution with both outputs near the supply, which the ac of phase 2 found at typical. The
+* nodesets start every solution from the levels that the clocked transient reaches.
+.nodeset v(first_outp)=0.5 v(first_outn)=0.5 v(first_inp)={vrefn} v(first_inn)={vrefn} v(first_cmfb)={vdd-0.45}
+.nodeset v(second_outp)=0.5 v(second_outn)=0.5 v(second_inp)={vrefn} v(second_inn)={vrefn} v(second_cmfb)={vdd-0.4}
+
 * common-mode loop broken for ac by a 1 F capacitor from cmfb to ground, switched in by alter
 ckill_first first_cmfb first_kill 1e-18
 rkill_first first_kill 0 1

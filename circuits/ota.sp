@@ -3,14 +3,12 @@
 * BIAS
 xmpb bias_mid bias vdd vdd sg13_lv_pmos w=7.5u l=0.5u ng=3 as=1.8p ad=1.8p ps=11.44u pd=11.44u ; three pMOS units of 2.5 uA
 xmpbc bias pcascode bias_mid vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; holds the diode at the source drain voltage
-xmpn nbias_source bias vdd vdd sg13_lv_pmos w=4.4u l=0.5u ng=2 as=1.496p ad=0.836p ps=10.16u pd=5.16u
+xmpn nbias_source bias vdd vdd sg13_lv_pmos w=4.4u l=0.5u ng=2 as=1.496p ad=0.836p ps=10.16u pd=5.16u ; sinks at 1.76 of half the tail, so the cascodes carry enough current for their gm
 xmpnc nbias pcascode nbias_source vdd sg13_lv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmnb nbias_mid nbias vss vss sg13_lv_nmos w=14u l=1u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u ; sink replica, two fingers
-xmnbc nbias ncascode_mid nbias_mid vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; holds the diode near the sink drain voltage
-xmpc ncascode_mid bias vdd vdd sg13_lv_pmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xmnd ncascode_mid ncascode_mid vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; dense diode, its excess gate voltage sets the sink drain voltage
+xmnb nbias_mid nbias vss vss sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; sink replica, one eighteenth
+xmnbc nbias ncascode_top nbias_mid vss sg13_lv_nmos w=5.6u l=1u as=1.904p ad=1.904p ps=11.88u pd=11.88u ; cascode density, so the replica drains sit at the fold level
 xmpe ncascode_top bias vdd vdd sg13_lv_pmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xmne ncascode_top ncascode_top vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; dense diode, its excess gate voltage sets the folding node
+xmne ncascode_top ncascode_top vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; dense diode, its excess gate voltage over xmnbc sets the fold level
 xmpq pbias_drive bias vdd vdd sg13_lv_pmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; uncascoded, so the cascode bias cannot lock off
 xmnq pbias_drive pbias_drive vss vss sg13_lv_nmos w=3.5u l=1u as=1.19p ad=1.19p ps=7.68u pd=7.68u
 xmnp pcascode pbias_drive vss vss sg13_lv_nmos w=3.5u l=1u as=1.19p ad=1.19p ps=7.68u pd=7.68u
@@ -24,30 +22,57 @@ xmri replica_input_source bias vdd vdd sg13_lv_pmos w=2.5u l=0.5u as=0.85p ad=0.
 xmric replica_fold pcascode replica_input_source vdd sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmrs replica_gate_source replica_gate vdd vdd sg13_lv_pmos w=2.22u l=0.5u as=0.7548p ad=0.7548p ps=5.12u pd=5.12u ; source over 18
 xmrsc replica_gate pcascode replica_gate_source vdd sg13_lv_pmos w=2.67u l=0.5u as=0.9078p ad=0.9078p ps=6.02u pd=6.02u
-xmrn replica_gate ncascode_top replica_fold vss sg13_lv_nmos w=6u l=0.75u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmrm replica_fold ncascode_mid replica_low vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; stacked cascode over 18
-xmrk replica_low nbias vss vss sg13_lv_nmos w=14u l=1u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u ; sink over 18
+xmrn replica_gate ncascode_top replica_fold vss sg13_lv_nmos w=1.5u l=1u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; cascode over 18
+xmrk replica_fold nbias vss vss sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; sink over 18
 
 * INPUT PAIR
 * The pair bulk is on vdd, not on the tail: the body effect lifts the tail by about 0.1 V, which keeps
-* the pair out of triode at fast_hot and is worth 2 dB of gain there.
+* the pair out of triode at fast_hot.
 xmtail tail_source bias vdd vdd sg13_lv_pmos w=90u l=0.5u ng=36 as=17.85p ad=17.1p ps=109.3u pd=103.7u ; 90 uA for OTA1
 xmtailc tail pcascode tail_source vdd sg13_lv_pmos w=108u l=0.5u ng=9 as=22.32p ad=22.32p ps=123.7u pd=123.7u ; keeps the tail ratio at the bias diode drain voltage
 xminp foldn inp tail vdd sg13_lv_pmos w=108u l=0.5u ng=9 as=22.32p ad=22.32p ps=123.7u pd=123.7u ; gm for 30 ns linear settling at slow_cold, bulk on vdd
 xminn foldp inn tail vdd sg13_lv_pmos w=108u l=0.5u ng=9 as=22.32p ad=22.32p ps=123.7u pd=123.7u
 
 * FOLDED CASCODE
+* One nMOS cascode under each output, its gate driven by a booster. Two stacked nMOS cascodes need
+* about 0.45 V at 125 C, more than the 0.36 V left at the low end of the swing.
 xmsp ptopp cmfb vdd vdd sg13_lv_pmos w=40u l=0.5u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u ; whole branch under common-mode control
 xmcpp outp pcascode ptopp vdd sg13_lv_pmos w=48u l=0.5u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
-xmcnp outp ncascode_top foldp vss sg13_lv_nmos w=96u l=0.75u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u ; L of 0.75 um for output resistance
-xmc2p foldp ncascode_mid lowp vss sg13_lv_nmos w=144u l=0.5u ng=36 as=28.56p ad=27.36p ps=166.3u pd=157.7u ; stacked cascode, one nMOS cascode gives too little gain
-xmskp lowp nbias vss vss sg13_lv_nmos w=252u l=1u ng=36 as=49.98p ad=47.88p ps=280.3u pd=265.7u
+xmcnp outp boost_gate_p foldp vss sg13_lv_nmos w=27u l=1u ng=18 as=5.58p ad=5.13p ps=37.44u pd=33.84u ; narrow, so its gate stays inside the booster range at fast_hot
+xmskp foldp nbias vss vss sg13_lv_nmos w=108u l=2u ng=18 as=22.32p ad=20.52p ps=127.44u pd=114.84u ; L of 2 um for output resistance at 0.1 V drain
 
 xmsn ptopn cmfb vdd vdd sg13_lv_pmos w=40u l=0.5u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u
 xmcpn outn pcascode ptopn vdd sg13_lv_pmos w=48u l=0.5u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
-xmcnn outn ncascode_top foldn vss sg13_lv_nmos w=96u l=0.75u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u
-xmc2n foldn ncascode_mid lown vss sg13_lv_nmos w=144u l=0.5u ng=36 as=28.56p ad=27.36p ps=166.3u pd=157.7u
-xmskn lown nbias vss vss sg13_lv_nmos w=252u l=1u ng=36 as=49.98p ad=47.88p ps=280.3u pd=265.7u
+xmcnn outn boost_gate_n foldn vss sg13_lv_nmos w=27u l=1u ng=18 as=5.58p ad=5.13p ps=37.44u pd=33.84u
+xmskn foldn nbias vss vss sg13_lv_nmos w=108u l=2u ng=18 as=22.32p ad=20.52p ps=127.44u pd=114.84u
+
+* CASCODE BOOSTERS
+* pMOS followers lift each fold node and the sink replica drain (nbias_mid) by the same 0.45 V into
+* the range of an nMOS pair, which drives the cascode gate so that the fold node stays at the replica
+* drain. The dense diode xmne against xmnbc sets that level just above the sink saturation voltage,
+* about 0.15 V at slow_cold and 0.2 V at fast_hot, at either OTA current.
+xmfollow_reference follow_reference nbias_mid vss vdd sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; matches the side followers
+xmfollow_reference_source follow_reference bias vdd vdd sg13_lv_pmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; one unit of 2.5 uA
+
+xmfollow_p follow_p foldp vss vdd sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; weak inversion, small gate load on the fold node
+xmfollow_source_p follow_p bias vdd vdd sg13_lv_pmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xmboost_reference_p boost_mirror_p follow_reference boost_tail_p vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmboost_input_p boost_gate_p follow_p boost_tail_p vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; L of 1 um for booster gain
+xmboost_mirror_p boost_mirror_p boost_mirror_p vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmboost_load_p boost_gate_p boost_mirror_p vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmboost_tail_p boost_tail_p nbias vss vss sg13_lv_nmos w=9u l=2u as=3.06p ad=3.06p ps=18.68u pd=18.68u ; 5 uA, one and a half sink replicas
+
+xmfollow_n follow_n foldn vss vdd sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmfollow_source_n follow_n bias vdd vdd sg13_lv_pmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xmboost_reference_n boost_mirror_n follow_reference boost_tail_n vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmboost_input_n boost_gate_n follow_n boost_tail_n vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmboost_mirror_n boost_mirror_n boost_mirror_n vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmboost_load_n boost_gate_n boost_mirror_n vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmboost_tail_n boost_tail_n nbias vss vss sg13_lv_nmos w=9u l=2u as=3.06p ad=3.06p ps=18.68u pd=18.68u
+
+* booster compensation
+xcboost_p boost_gate_p vss cap_cmim w=12.9u l=12.9u ; 0.25 pF puts the booster unity gain under the amplifier crossing
+xcboost_n boost_gate_n vss cap_cmim w=12.9u l=12.9u
 
 * SWITCHED-CAPACITOR CMFB
 * Switches are near minimum size: charge injection from wider ones moved the output common mode
