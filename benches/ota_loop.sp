@@ -131,7 +131,10 @@ rcmfb_second second_servo second_cmfb 1e8
 * OPERATING POINT
 * Each op and ac below solves the operating point again. With the 100 Mohm holds the amplifiers also
 * have a solution with both outputs near the supply, which the ac of phase 2 found at typical. The
-* nodesets start every solution from the levels that the clocked transient reaches.
+* nodesets start every solution from the levels that the clocked transient reaches. Two solutions
+* still come from ngspice's transient fallback, and neither gives a figure. The first is the start of
+* the clocked transient, read 8 us later. The second is the first op of phase 2 at typical, which
+* only trims the hold sources, and the op after the trim converges by gmin stepping.
 .nodeset v(first_outp)=0.5 v(first_outn)=0.5 v(first_inp)={vrefn} v(first_inn)={vrefn} v(first_cmfb)={vdd-0.45}
 .nodeset v(second_outp)=0.5 v(second_outn)=0.5 v(second_inp)={vrefn} v(second_inn)={vrefn} v(second_cmfb)={vdd-0.4}
 
