@@ -1,4 +1,6 @@
 import argparse
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -94,10 +96,33 @@ def wide_space_violations(drawing, metal, width, run, space):
     return pairs.polygons(1).merged().count()
 
 
+# PORT LABELS
+def subcircuit_ports(path, name):
+    path = Path(path)
+    if not path.is_file():
+        sys.exit(f"rules: no netlist {path}")
+    text = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+    sys.exit(f"rules: {path} has no subcircuit {name}")
+
+
+def unlabelled_ports(drawing, ports):
+    labels = set()
+    for layer in drawing.layout.layer_indexes():
+        for shape in drawing.cell.shapes(layer).each(db.Shapes.STexts):
+            labels.add(shape.text_string.lower())
+    return sum(1 for port in ports if port.lower() not in labels)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("--cell")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="netlist whose subcircuit of the top cell names the ports (default $SIGNOFF_NETLIST)")
     arguments = parser.parse_args()
     drawing = load(arguments.gds, arguments.cell)
 
@@ -117,6 +142,9 @@ def main():
         "topmetal2_wide_space_violations":
             wide_space_violations(drawing, topmetal2, 5.0, 50.0, 5.0),
     }
+    if arguments.netlist:
+        ports = subcircuit_ports(arguments.netlist, drawing.cell.name)
+        figures["unlabelled_ports"] = unlabelled_ports(drawing, ports)
     for name, value in figures.items():
         print(f"{name} = {value}")
 

@@ -324,3 +324,69 @@ def test_two_top_cells(tmp_path):
     result = run(path, "--cell", "ABSENT")
     assert result.returncode != 0
     assert "no cell ABSENT" in result.stderr
+
+
+# PORT LABELS
+def labelled_gds(path, labels):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("ota")
+    metal = layout.layer(*METAL1)
+    cell.shapes(metal).insert(db.DBox(0, 0, 10, 1))
+    for index, label in enumerate(labels):
+        cell.shapes(layout.layer(8, 25)).insert(db.DText(label, index, 0.5))
+    layout.write(str(path))
+    return path
+
+
+def netlist(path, text):
+    path.write_text(text)
+    return path
+
+
+PORTS = ".subckt ota inp inn outp\n+ outn vdd\n.ends ota\n"
+
+
+def port_figure(result):
+    assert result.returncode == 0, result.stderr
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    return int(values["unlabelled_ports"])
+
+
+def test_every_port_labelled(tmp_path):
+    gds = labelled_gds(tmp_path / "ota.gds", ["inp", "inn", "outp", "outn", "vdd"])
+    assert port_figure(run(gds, "--netlist", str(netlist(tmp_path / "ota.spice", PORTS)))) == 0
+
+
+@pytest.mark.parametrize("missing", [["outn"], ["inp", "vdd"]])
+def test_unlabelled_ports_counted(tmp_path, missing):
+    labels = [port for port in ["inp", "inn", "outp", "outn", "vdd"] if port not in missing]
+    gds = labelled_gds(tmp_path / "ota.gds", labels)
+    result = run(gds, "--netlist", str(netlist(tmp_path / "ota.spice", PORTS)))
+    assert port_figure(result) == len(missing)
+
+
+def test_netlist_from_environment(tmp_path, monkeypatch):
+    gds = labelled_gds(tmp_path / "ota.gds", ["inp", "inn", "outp"])
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist(tmp_path / "ota.spice", PORTS)))
+    assert port_figure(run(gds)) == 2
+
+
+def test_no_port_figure_without_netlist(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    gds = labelled_gds(tmp_path / "ota.gds", ["inp"])
+    result = run(gds)
+    assert result.returncode == 0 and "unlabelled_ports" not in result.stdout
+
+
+def test_netlist_without_the_cell(tmp_path):
+    gds = labelled_gds(tmp_path / "ota.gds", ["inp"])
+    other = netlist(tmp_path / "other.spice", ".subckt comparator inp inn q\n.ends\n")
+    result = run(gds, "--netlist", str(other))
+    assert result.returncode != 0 and "no subcircuit ota" in result.stderr
+
+
+def test_missing_netlist(tmp_path):
+    gds = labelled_gds(tmp_path / "ota.gds", ["inp"])
+    result = run(gds, "--netlist", str(tmp_path / "absent.spice"))
+    assert result.returncode != 0 and "no netlist" in result.stderr
