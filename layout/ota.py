@@ -29,7 +29,7 @@ class Device:
         self.w, self.l = microns(values["w"]), microns(values["l"])
         self.ng = int(values.get("ng", 1))
         self.finger = round(self.w / self.ng, 6)
-        if self.kind != "cmim" and (self.finger < 0.3 or abs(self.finger * 100 - round(self.finger * 100)) > 1e-6):
+        if self.kind in RAIL and (self.finger < 0.3 or abs(self.finger * 100 - round(self.finger * 100)) > 1e-6):
             raise RuntimeError(f"{name}: finger width {self.finger} um is not a multiple of 10 nm of at least 0.3 um")
 
 
@@ -81,7 +81,7 @@ def whole(names, flip=False):
 
 
 def split(name):
-    size = 2 if device(name).ng % 2 == 0 else 1
+    size = 2 if device(name).ng % 4 == 0 else 1
     return [Unit(device(name), size) for _ in range(device(name).ng // size)]
 
 
@@ -106,27 +106,47 @@ def matched(first, second, middle=()):
     return ends(order[:half] + whole(middle) + order[half:])
 
 
+def folded(first, second, middles=((), ())):
+    # the second row exchanges the devices, so that the centroids meet across and along the rows
+    a, b = split(first), split(second)
+    pattern = [k % 4 in (0, 3) for k in range(len(b))]
+    if len(a) != len(b) or pattern.count(True) * 2 != len(b):
+        raise RuntimeError(f"{first} and {second} cannot be folded into two equal rows")
+    if sorted((device(name).l, device(name).w) for name in middles[0]) != sorted((device(name).l, device(name).w) for name in middles[1]):
+        raise RuntimeError(f"the devices between {first} and {second} differ between the rows")
+    upper = [a.pop() if first_device else b.pop() for first_device in pattern]
+    lower = [b.pop() if first_device else a.pop() for first_device in pattern]
+    half = len(upper) // 2
+    return [ends(row[:half] + whole(middle) + row[half:]) for row, middle in zip((upper, lower), middles)]
+
+
 def mirrored(left, middle, right):
     return whole(left) + whole(middle) + whole(reversed(right), flip=True)
 
 
 # PLACEMENT, bottom up
 rows = [
-    whole(["xmnd", "xmne", "xmnq", "xmnp"]),
-    matched("xmskp", "xmskn", middle=["xmnb", "xmrk"]),
-    matched("xmc2p", "xmc2n", middle=["xmnbc", "xmrm"]),
-    matched("xmcnp", "xmcnn", middle=["xmrn"]),
+    whole(["xmnq", "xmnp", "xmnbc", "xmne", "xmrn"])
+    + mirrored(["xmboost_input_p", "xmboost_reference_p"], [], ["xmboost_input_n", "xmboost_reference_n"]),
+    *folded("xmskp", "xmskn", middles=(["xmboost_tail_p", "xmnb"], ["xmrk", "xmboost_tail_n"])),
+    *folded("xmcnp", "xmcnn"),
     matched("xmcpp", "xmcpn", middle=["xmrsc"]),
     matched("xmsp", "xmsn", middle=["xmrs"]),
     matched("xminp", "xminn"),
     array("xmtailc", middle=["xmpbc", "xmpnc", "xmric"]) + whole(["xmpd"]),
-    array("xmtail", middle=["xmpb", "xmri", "xmpc", "xmpe", "xmpq", "xmpn"]),
+    array("xmtail", middle=["xmfollow_source_p", "xmpb", "xmri", "xmpe", "xmpq", "xmpn",
+                            "xmfollow_reference_source", "xmfollow_source_n"]),
+    mirrored(["xmfollow_p", "xmboost_mirror_p", "xmboost_load_p"], ["xmfollow_reference"],
+             ["xmfollow_n", "xmboost_mirror_n", "xmboost_load_n"]),
     mirrored(["xs1", "xs6p", "xs7p"], ["xs5p", "xs10p"], ["xs2", "xs8p", "xs9p"]),
     mirrored(["xs3", "xs6n", "xs7n"], ["xs5n", "xs10n"], ["xs4", "xs8n", "xs9n"]),
 ]
-capacitors = mirrored(["xchighp", "xclowp", "xcsensep"], [], ["xchighn", "xclown", "xcsensen"])
+capacitors = [
+    mirrored(["xchighp", "xclowp", "xcsensep"], [], ["xchighn", "xclown", "xcsensen"]),
+    mirrored(["xcboost_p"], [], ["xcboost_n"]),
+]
 
-expected = {name: device.ng if device.kind != "cmim" else 1 for name, device in devices.items()}
+expected = {name: device.ng for name, device in devices.items()}
 if drawn != expected:
     wrong = sorted(set(drawn.items()) ^ set(expected.items()))
     raise RuntimeError(f"drawn fingers differ from {NETLIST}: {wrong}")
@@ -286,6 +306,7 @@ def capacitor_row(units, bottom):
     for index, net in enumerate(order):
         if net == "vss":
             straps.setdefault((net, bottom + 0.5 + index * PITCH), []).append(x - CAP_GAP)
+    return plate + max(unit.device.l for unit in units) + 0.6
 
 
 # ROWS
@@ -299,7 +320,8 @@ for index, units in enumerate(rows):
     if kind == "pmos":
         well.append((start, bottom, width))
     bottom += ROW_GAP
-capacitor_row(capacitors, bottom + 1)
+for units in capacitors:
+    bottom = capacitor_row(units, bottom + 1) + ROW_GAP
 box("NWell", -1.5, min(well)[0] - 1, max(row[2] for row in well) + 1, max(well)[1] + 1)
 
 # SPINES
