@@ -3,8 +3,8 @@ import os
 import re
 import subprocess
 import sys
-from time import monotonic
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
@@ -16,7 +16,7 @@ DISCARDED = 40
 TRANSFER_TOLERANCE = 0.02
 RAMP = 1e-6
 MARK_SPACING = 0.2e-9
-MARK_WINDOW = 6e-9
+MARK_WINDOW = 10e-9
 COLUMNS = ("phi1", "bit", "i1", "idd")
 NGSPICE_FAULTS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
                             r"interrupted due to error|Unable to open|no such vector")
@@ -60,7 +60,7 @@ vclock clock_source 0 pulse(0 {vdd} {RAMP} 1n 1n {period / 2 - 1e-9} {period})
 rclock clock_source clk 50
 
 * TIME-STEP MARKS
-* Each corner of this flat source is a breakpoint, so the time step stays short for 6 ns after
+* Each corner of this flat source is a breakpoint, so the time step stays short for 10 ns after
 * every clock edge. Longer steps across the switching of the clock generator and the comparator
 * let Newton's iterates run away, because the kit's PSP model has no voltage limiting. A run
 * that overflowed to NaN stopped with a time step too small, as ngspice retries from the NaN.

@@ -233,8 +233,8 @@ def test_marks_follow_both_clock_edges(period):
     marks = modulator.edge_marks(period)
     after_rise = [time for time in marks if time <= modulator.MARK_WINDOW + 1e-15]
     after_fall = [time - period / 2 for time in marks if period / 2 <= time < period]
-    assert after_rise == pytest.approx(np.arange(31) * 0.2e-9, abs=1e-15)
-    assert after_fall == pytest.approx(np.arange(31) * 0.2e-9, abs=1e-15)
+    assert after_rise == pytest.approx(np.arange(51) * 0.2e-9, abs=1e-15)
+    assert after_fall == pytest.approx(np.arange(51) * 0.2e-9, abs=1e-15)
     assert marks[-1] == period
     assert np.all(np.diff(marks) > 0)
 
