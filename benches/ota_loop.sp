@@ -104,18 +104,20 @@ csum2_p second_sump 0 5f ; estimate, summing node wiring
 csum2_n second_sumn 0 5f ; estimate, summing node wiring
 
 * HOLDS
-* The holds are 100 Mohm, not 1 Tohm: gate leakage of tens of pA across 1 Tohm is tens of volts, and
-* the simulator's 1 pA current tolerance leaves volts of error on any source that carries it. Each
-* hold source is trimmed until its net sits at the value found, and a slow common-mode servo keeps
-* each output common mode at the value found.
+* The input holds are 1 Mohm. At 100 Mohm the operating point of phase 2 at typical found a second
+* solution with the inputs at 0.35 V once the booster raised the gain to 70 dB. At the loop
+* crossing the summing node has about 0.2 kohm to ground through Ci1 and Cs1, so 1 Mohm does not
+* move the margins. Each hold source is trimmed until its net sits at the value found, and a slow
+* common-mode servo keeps each output common mode at the value found. A trim larger than 10 mV
+* means that the op landed away from the transient's levels, so it is skipped.
 vhold_first_p hold_first_p 0 {vrefn}
-rhold_first_p hold_first_p first_inp 1e8
+rhold_first_p hold_first_p first_inp 1e6
 vhold_first_n hold_first_n 0 {vrefn}
-rhold_first_n hold_first_n first_inn 1e8
+rhold_first_n hold_first_n first_inn 1e6
 vhold_second_p hold_second_p 0 {vrefn}
-rhold_second_p hold_second_p second_inp 1e8
+rhold_second_p hold_second_p second_inp 1e6
 vhold_second_n hold_second_n 0 {vrefn}
-rhold_second_n hold_second_n second_inn 1e8
+rhold_second_n hold_second_n second_inn 1e6
 
 vcmfb_first first_level 0 {vdd-0.45}
 vocm_first first_target 0 0.5
@@ -129,12 +131,9 @@ eservo_second second_servo second_level second_ocm second_target 0
 rcmfb_second second_servo second_cmfb 1e8
 
 * OPERATING POINT
-* Each op and ac below solves the operating point again. With the 100 Mohm holds the amplifiers also
-* have a solution with both outputs near the supply, which the ac of phase 2 found at typical. The
-* nodesets start every solution from the levels that the clocked transient reaches. Two solutions
-* still come from ngspice's transient fallback, and neither gives a figure. The first is the start of
-* the clocked transient, read 8 us later. The second is the first op of phase 2 at typical, which
-* only trims the hold sources, and the op after the trim converges by gmin stepping.
+* Each op and ac below solves the operating point again. The nodesets start every solution from the
+* levels that the clocked transient reaches. Only the start of the clocked transient comes from
+* ngspice's transient fallback, and it is read 8 us later.
 .nodeset v(first_outp)=0.5 v(first_outn)=0.5 v(first_inp)={vrefn} v(first_inn)={vrefn} v(first_cmfb)={vdd-0.45}
 .nodeset v(second_outp)=0.5 v(second_outn)=0.5 v(second_inp)={vrefn} v(second_inn)={vrefn} v(second_cmfb)={vdd-0.4}
 
@@ -217,16 +216,32 @@ set hold_second_n = $second_inn_1
 alter vhold_second_n dc = $hold_second_n
 alter vcmfb_second dc = $second_cmfb_1
 op
-let hold = $hold_first_p + $first_inp_1 - v(first_inp)
+let miss = $first_inp_1 - v(first_inp)
+if abs(miss) > 0.01
+  let miss = 0
+end
+let hold = $hold_first_p + miss
 set hold_first_p = "$&hold"
 alter vhold_first_p dc = $hold_first_p
-let hold = $hold_first_n + $first_inn_1 - v(first_inn)
+let miss = $first_inn_1 - v(first_inn)
+if abs(miss) > 0.01
+  let miss = 0
+end
+let hold = $hold_first_n + miss
 set hold_first_n = "$&hold"
 alter vhold_first_n dc = $hold_first_n
-let hold = $hold_second_p + $second_inp_1 - v(second_inp)
+let miss = $second_inp_1 - v(second_inp)
+if abs(miss) > 0.01
+  let miss = 0
+end
+let hold = $hold_second_p + miss
 set hold_second_p = "$&hold"
 alter vhold_second_p dc = $hold_second_p
-let hold = $hold_second_n + $second_inn_1 - v(second_inn)
+let miss = $second_inn_1 - v(second_inn)
+if abs(miss) > 0.01
+  let miss = 0
+end
+let hold = $hold_second_n + miss
 set hold_second_n = "$&hold"
 alter vhold_second_n dc = $hold_second_n
 op
@@ -367,16 +382,32 @@ set hold_second_n = $second_inn_2
 alter vhold_second_n dc = $hold_second_n
 alter vcmfb_second dc = $second_cmfb_2
 op
-let hold = $hold_first_p + $first_inp_2 - v(first_inp)
+let miss = $first_inp_2 - v(first_inp)
+if abs(miss) > 0.01
+  let miss = 0
+end
+let hold = $hold_first_p + miss
 set hold_first_p = "$&hold"
 alter vhold_first_p dc = $hold_first_p
-let hold = $hold_first_n + $first_inn_2 - v(first_inn)
+let miss = $first_inn_2 - v(first_inn)
+if abs(miss) > 0.01
+  let miss = 0
+end
+let hold = $hold_first_n + miss
 set hold_first_n = "$&hold"
 alter vhold_first_n dc = $hold_first_n
-let hold = $hold_second_p + $second_inp_2 - v(second_inp)
+let miss = $second_inp_2 - v(second_inp)
+if abs(miss) > 0.01
+  let miss = 0
+end
+let hold = $hold_second_p + miss
 set hold_second_p = "$&hold"
 alter vhold_second_p dc = $hold_second_p
-let hold = $hold_second_n + $second_inn_2 - v(second_inn)
+let miss = $second_inn_2 - v(second_inn)
+if abs(miss) > 0.01
+  let miss = 0
+end
+let hold = $hold_second_n + miss
 set hold_second_n = "$&hold"
 alter vhold_second_n dc = $hold_second_n
 op
