@@ -4,7 +4,7 @@ SIGNOFF := signoff
 CONFIG := signoff/chudsm.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup modulator test signoff timing transfer switches step layout layout-plot clean
+.PHONY: all setup modulator test signoff timing transfer switches step crossings layout layout-plot clean
 
 all: test
 
@@ -39,6 +39,11 @@ switches: setup
 
 step: setup
 	$(SIGNOFF) sim $(CONFIG) step --corner typical
+
+crossings: setup
+	$(SIGNOFF) sim crossings/chudsm_crossings.toml startup gm_drift ota_ac ota_loop int1_settle comparator \
+		clock_gen step modulator --corner slow_hot_low,fast_hot_low,fast_cold_high,slow_cold_high,slow_cold_fast_passives,fast_hot_slow_passives \
+		--samples 0 -j 4 --out build/crossings
 
 # LAYOUT
 layout:
