@@ -4,7 +4,7 @@ SIGNOFF := signoff
 CONFIG := signoff/chudsm.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup modulator test signoff timing transfer switches step crossings layout layout-plot clean
+.PHONY: all setup modulator test signoff timing transfer switches step crossings layout extracted layout-plot clean
 
 all: test
 
@@ -17,30 +17,30 @@ $(VENV)/installed: requirements.txt
 setup: $(VENV)/installed
 
 # MAIN JOB AND TESTS
-modulator: setup
+modulator: extracted
 	$(SIGNOFF) sim $(CONFIG) modulator_run --corner typical
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: extracted
 	$(SIGNOFF) run $(CONFIG)
 
 # RECORDED RUNS
-timing: setup
+timing: extracted
 	$(SIGNOFF) sim $(CONFIG) modulator_timing --corner typical
 
-transfer: setup
+transfer: extracted
 	$(SIGNOFF) sim $(CONFIG) transfer_minus_70 transfer_minus_47 transfer_minus_23 transfer_zero \
 		transfer_plus_23 transfer_plus_47 transfer_plus_70 --corner typical,slow_cold --out build/transfer -j 4
 
-switches: setup
+switches: extracted
 	$(SIGNOFF) sim $(CONFIG) switches --corner slow_cold
 
-step: setup
+step: extracted
 	$(SIGNOFF) sim $(CONFIG) step --corner typical
 
-crossings: setup
+crossings: extracted
 	$(SIGNOFF) sim crossings/chudsm_crossings.toml startup gm_drift ota_ac ota_loop int1_settle comparator \
 		clock_gen step modulator --corner slow_hot_low,fast_hot_low,fast_cold_high,slow_cold_high,slow_cold_fast_passives,fast_hot_slow_passives \
 		--samples 0 -j 4 --out build/crossings
@@ -48,6 +48,10 @@ crossings: setup
 # LAYOUT
 layout:
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ota.py
+
+extracted: setup layout
+	$(SIGNOFF) extract signoff/ota.toml ota
+	$(PYTHON) layout/merge_fingers.py build/extracted/ota.spice build/extracted/ota_merged.spice
 
 layout-plot: layout
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
