@@ -5,15 +5,16 @@ first integrator settling against the same circuit clocked eight times slower
 * TIMING
 * The deck runs twice, first at the clock rate and then with the measured clocks eight times slower
 * and 7 ns later, so that the two runs share no time point. Both runs take the same warm-up and
-* neutral clocks before the measured steps. The warm-up runs 8 clocks at four times the clock rate.
+* neutral clocks before the measured steps. The warm-up runs 16 clocks at four times the clock rate.
 * It settles the common mode from its start and the summing nodes, which reach VREFN only through
-* Cs1, by 13% a clock. The slow run ends after its second step, the last one that error_pct uses.
+* Cs1, by 13% a clock. Eight were too few at ff, 1.08 V and 125 C, where the start of the control
+* net is 0.13 V off and the summing nodes were still 32 mV low. The slow run ends after its second step, the last one that error_pct uses.
 .param period = {1/fclk}
 .param ratio = 1
 .param shift = 0
 .param clocks = 9
 .param lead = 0.1u
-.param warm = 8
+.param warm = 16
 .param neutral = 2
 .param preset = 0.14
 .param start = {lead + warm * period / 4}
@@ -32,7 +33,9 @@ first integrator settling against the same circuit clocked eight times slower
 option reltol=1e-5 vntol=1e-7
 tran 0.1n $&stop_time 0 0.1n
 
-* I1 at the end of each phase 2, where phi2 starts to fall, from the last neutral clock on
+* I1 at the end of each phase 2, 0.5 ns before phi2 falls through 90%, from the last neutral clock on
+* At 1.32 V and -40 C that edge is fast enough that the summing switches' charge injection already
+* moves I1 at the 90% point, by 12 mV/ns in the direction of the bit.
 let supply = v(xcopy.vdd)
 let vdd_level = supply[length(supply) - 1]
 let edge = 0.9 * vdd_level
@@ -47,6 +50,7 @@ let index = 0
 while index < 9
   let fall = neutral_clocks + 1 + index
   meas tran test_end when v(phi2)=$&edge fall=$&fall td=$&start_time
+  let test_end = test_end - 0.5n
   meas tran test_value find i1 at=$&test_end
   meas tran test_common find common at=$&test_end
   meas tran test_summing find summing at=$&test_end
@@ -70,7 +74,7 @@ reset
 option reltol=1e-5 vntol=1e-7
 tran 0.1n $&stop_time 0 0.1n
 
-* I1 at the end of each phase 2, where phi2 starts to fall, from the last neutral clock on
+* I1 at the end of each phase 2, 0.5 ns before phi2 falls through 90%, as in the clock-rate run
 let supply = v(xcopy.vdd)
 let vdd_level = supply[length(supply) - 1]
 let edge = 0.9 * vdd_level
@@ -85,6 +89,7 @@ let index = 0
 while index < 3
   let fall = neutral_clocks + 1 + index
   meas tran reference_end when v(phi2)=$&edge fall=$&fall td=$&start_time
+  let reference_end = reference_end - 0.5n
   meas tran reference_value find i1 at=$&reference_end
   meas tran reference_common find common at=$&reference_end
   meas tran reference_summing find summing at=$&reference_end

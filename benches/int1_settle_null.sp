@@ -33,7 +33,7 @@ first integrator settling bench with both runs clocked eight times slower
 option reltol=1e-5 vntol=1e-7
 tran 0.1n $&stop_time 0 0.1n
 
-* I1 at the end of each phase 2, where phi2 starts to fall, from the last neutral clock on
+* I1 at the end of each phase 2, 0.5 ns before phi2 falls through 90%, from the last neutral clock on
 let supply = v(xcopy.vdd)
 let vdd_level = supply[length(supply) - 1]
 let edge = 0.9 * vdd_level
@@ -48,6 +48,7 @@ let index = 0
 while index < 3
   let fall = neutral_clocks + 1 + index
   meas tran test_end when v(phi2)=$&edge fall=$&fall td=$&start_time
+  let test_end = test_end - 0.5n
   meas tran test_value find i1 at=$&test_end
   meas tran test_common find common at=$&test_end
   meas tran test_summing find summing at=$&test_end
@@ -63,7 +64,7 @@ reset
 option reltol=1e-5 vntol=1e-7
 tran 0.1n $&stop_time 0 0.1n
 
-* I1 at the end of each phase 2, where phi2 starts to fall, from the last neutral clock on
+* I1 at the end of each phase 2, 0.5 ns before phi2 falls through 90%, from the last neutral clock on
 let supply = v(xcopy.vdd)
 let vdd_level = supply[length(supply) - 1]
 let edge = 0.9 * vdd_level
@@ -78,6 +79,7 @@ let index = 0
 while index < 3
   let fall = neutral_clocks + 1 + index
   meas tran reference_end when v(phi2)=$&edge fall=$&fall td=$&start_time
+  let reference_end = reference_end - 0.5n
   meas tran reference_value find i1 at=$&reference_end
   meas tran reference_common find common at=$&reference_end
   meas tran reference_summing find summing at=$&reference_end
