@@ -69,6 +69,18 @@ The fallback at fast_cold_high is a case of the loop bench's second operating po
 
 The resampled figures and the rerun margins are from single runs of ngspice on copies of the run's decks, each with the one change named, on the schematic. They are not results of the sign-off benches.
 
+## Mends
+
+We mended the three cases in the benches and kept each as a row of `signoff/chudsm.toml` at its crossing, written as a locked corner with the supply or temperature moved (`at`), so CI runs them.
+
+| Case | Mend | Row | Figure after the mend |
+|---|---|---|---|
+| `int1_settle` at slow_cold_high | I1 is sampled 0.5 ns before φ2 falls through 90% | `int1_charge_linearity_slow_cold_high` (slow_cold at 1.32 V) | 0.029% nonlinearity, 0.0016% settling error |
+| `int1_settle` at fast_hot_low | the warm-up runs 16 clocks at four times the clock rate in place of 8 | `int1_settling_fast_hot_low` (fast_hot at 1.08 V) | 0.00036% settling error, 0.010% nonlinearity |
+| `ota_loop` at fast_cold_high | the input holds are 1 Mohm in place of 100 Mohm, which gives phase 2 one operating point | `ota_loop_pm_fast_cold_high` and `cmfb_loop_pm_fast_cold_high` (fast_hot at -40 C) | 64.3 degrees differential, 70.7 degrees common mode |
+
+These figures are from `signoff sim crossings/chudsm_crossings.toml int1_settle --corner fast_hot_low,slow_cold_high,typical` and `signoff sim crossings/chudsm_crossings.toml ota_loop --corner fast_cold_high`, with the first OTA extracted from its layout (capacitance only, parallel fingers merged) and the other blocks as schematics. In the same run `int1_settle` at typical gave 0.00018% settling error and 0.013% nonlinearity, so most of the earlier settling figure at every corner was the edge effect of the first case. The other benches of the table were not run again after the mends.
+
 ## Run
 
 `make crossings`, which is `signoff sim crossings/chudsm_crossings.toml startup gm_drift ota_ac ota_loop int1_settle comparator clock_gen step modulator --corner slow_hot_low,fast_hot_low,fast_cold_high,slow_cold_high,slow_cold_fast_passives,fast_hot_slow_passives --samples 0 -j 4 --out build/crossings`, run once on commit 7e44875. The circuits are unchanged up to f2cf6c4, and the benches differ there only in comments. The 54 runs took 35 minutes on a machine shared with other work, and each modulator run took 8 to 13 minutes. The command ended with status 1, because rows were missed or gave no value.
