@@ -2,29 +2,66 @@
 
 ## Cause
 
-Some 240-clock modulator runs stopped with "Timestep too small ... trouble with node vrefp" (or vrefn). Each stop came 0.3 ns after a falling edge of the clock source began, at a different clock on each run, and each deck ran on past that point with other simulator settings. Every node was at an ordinary level at the last accepted time point (the deck of typical sample 5, dumped to its stop). We take it to be a convergence failure of the simulator with gear integration at that edge, and not a fault of the circuit.
+Runs of the modulator deck stopped with "Timestep too small ... trouble with node vrefp". Earlier runs of 4000 clocks at typical stopped so at 157, 493 and 781 us, with trapezoidal or gear integration and with or without KLU. Two cases repeat exactly: a DC input of +0.5 of full scale at typical stops at 3.2467 us, and +0.25 at ss, 1.32 V, -40 C with the corner's resistor and capacitor at wcs stops at 43.97 us.
 
-These runs stopped:
+Each stop is one Newton iteration that ran away. In the typical case ngspice tried a 0.43 ns step to the end of a falling clock edge, across the switching of the clock generator's input stage and the start of the comparator's precharge. For nine iterations the clock generator's nodes swung by up to 5 V. The tenth iteration put the comparator's internal nodes at +1.7 kV and -1.0 kV, the next spread to the integrators, and the twelfth reached 1e82 V. The kit's PSP model, compiled for ngspice's OSDI interface, does not limit the terminal voltages from one iteration to the next, as ngspice's own MOS models do, so nothing held the iterates back. Its evaluation overflowed and the solution became NaN. ngspice starts each retry at a shorter step from the last iterate, so every retry down to 2.5e-21 s began from NaN terminal voltages and failed. The ss case ran away the same way 2.9 ns after a rising edge.
 
-- typical mismatch sample 2 at 25.3 us, and the nominal typical run once at 26.5 us, with the default solver
-- typical samples 2, 4 and 5 at 4.4, 2.47 and 3.44 us with the KLU solver, with or without 1 TΩ shunts
-- fast_hot sample 4 at 44.3 us with a 100 pA current tolerance (abstol), and at 40.6 us with 1 nA
+The node vrefp is named only because it is the first unknown of the convergence check that no source fixes (it follows vdd and vrefp_supply). With a voltage-controlled copy of inp, of the bias line ota1_bias or of a clock generator stack node placed ahead of vrefp, the typical run stopped at the same time point and named the copy.
 
-Cuts of the stopped decks, run to just past each stop:
+Iterations that run away are common, and only the rare one that overflows stops the run. So each stop lands at a different clock, and any change to the deck moves it. This is why splitting vrefp among its loads, or defining vrefn before vrefp, let the typical run finish. With the old deck, every iteration that put a transistor terminal beyond 3 V came within 7.7 ns after a clock edge:
 
-| Deck | Setting | Result |
-|---|---|---|
-| typical sample 4 | KLU with reltol 1e-4, or with 1 TΩ shunts, or the default solver | runs |
-| typical sample 4 | itl4 = 50, or 100 pF reference decoupling in place of 1 nF | stops |
-| typical sample 5 | trtol = 1, trapezoidal, reltol 1e-4, or abstol 1e-10 | runs |
-| typical sample 5 | vntol 1e-5 | stops |
-| fast_hot sample 4 | trapezoidal, or reltol 2e-4 | runs |
-| fast_hot sample 4 | abstol 1e-9 | stops at 40.6 us |
+| Run, old deck | Iterations beyond 3 V | Beyond 10 V | Largest |
+|---|---|---|---|
+| typical, +0.45 of full scale, 40 clocks | 426 | 22 | 169 V |
+| slow_cold, +0.25, 60 clocks | 415 | 33 | 93 V |
+| ss, 1.32 V, -40 C, +0.25, up to the stop after 220 clocks | 8327 | 1748 | overflow |
+
+We found no fault of the circuit at vrefp:
+
+- At the last accepted point before the typical stop, vrefp is 0.800000 V, its source carries no current and every switch on it is off.
+- After the supply ramp no junction of a device on vrefp is forward biased. The highest p+ terminal is an input plate of the first integrator at 1.02 V during the non-overlap, against an n-well at 1.2 V. While the supply ramps in the first microsecond, the references forward-bias those junctions (0.45 mA from vrefp at t = 0), long before any stop.
+- The junction areas of every switch on vrefp match its fingers, for example 3.8 and 5.3 um² for the four-finger switch of the first integrator.
+- No node drifts. Over 1000 clocks at +0.45 of full scale (old deck, completed), the mean of every node at the end of phase 1 moved by at most 15 mV, the largest on logic stack nodes, so floating plates and summing nodes hold their charge.
+
+We read the iterations by running the stopping decks with a small preloaded library, not part of the project, that traps floating-point overflow and records the terminal voltages of each PSP evaluation.
 
 ## Fix
 
-The modulator deck uses trapezoidal integration with the KLU solver, 1 TΩ from every node to ground (`rshunt=1e12`) and abstol 1e-10. On the 24-clock timing deck at typical, trapezoidal and gear both kept the bits of a reltol 1e-5 reference and came within 0.4 mV of its I1 at every sample, and trapezoidal took a third fewer time points. The shunts leak 0.2 pA from a summing node at VREFN, or 0.04 fC a clock, against the 0.9 pC that Cs1 moves on a 0.6 V step.
+The deck keeps the time step short where the circuit switches. A flat PWL source, repeated each clock, has a corner every 0.2 ns for 10 ns after each clock edge. Each corner is a breakpoint, and after a breakpoint ngspice limits the next step to a tenth of the gap, so the steps through the switching stay under 0.1 ns. Newton then starts each step close to its solution. The window covers the last switching at slow_cold, the delayed clocks and the DAC gates up to 7.7 ns after an edge.
 
-## Run
+Iterations beyond 3 V, typical, +0.45 of full scale, 40 clocks, first OTA:
 
-`signoff sim signoff/chudsm.toml modulator --corner C` at each corner, schematic, and cuts of the stopped decks run outside the project benches with the settings in the table.
+| Deck | Beyond 3 V | Beyond 10 V | Time points |
+|---|---|---|---|
+| old deck | 426 | 22 | 9341 |
+| trtol = 1 | 11 | 0 | 21228 |
+| maximum step 0.5 ns | 230 | 5 | 21924 |
+| corners every 0.8 ns for 6 ns | 13 | 0 | 11247 |
+| corners every 0.6 ns for 6 ns | 0 | 0 | 12612 |
+| corners every 0.4 ns for 6 ns | 0 | 0 | 14065 |
+| corners every 0.2 ns for 6 ns | 0 | 0 | 18184 |
+| corners every 0.2 ns for 10 ns (the deck now) | 0 | 0 | 25067 |
+
+At the other corners the window and the spacing matter more:
+
+| Run | Deck | Beyond 3 V | Largest |
+|---|---|---|---|
+| slow_cold, +0.25, 60 clocks | corners every 0.2 ns for 6 ns | 10, all 6 to 7.7 ns after an edge | 3.9 V |
+| slow_cold, +0.25, 60 clocks | corners every 0.2 ns for 10 ns | 0 | |
+| ss, 1.32 V, -40 C, +0.25, 240 clocks | corners every 0.4 ns for 6 ns | 57 | 33 V |
+| ss, 1.32 V, -40 C, +0.25, 240 clocks | corners every 0.2 ns for 6 ns | 13 | 8.5 V |
+
+The few that remain come from the comparator's SR latch as it flips, about 3.8 ns after a rising edge, and stay below 10 V.
+
+The deck takes about 600 time points a clock in place of about 220. Short steps converge in fewer iterations, so a 240-clock run at typical takes about 500 s in place of about 200 s on the shared machine. The settings of the old fix (trapezoidal integration, KLU, 1 TΩ shunts, abstol 1e-10) do not bear on the cause. We kept them, because trapezoidal integration takes fewer points for the same bits and I1.
+
+## Runs
+
+All on the schematic, with the modulator deck of `benches/modulator.py` run outside the project benches on the corner headers that `signoff sim` writes. Commit 834f253 has corners every 0.2 ns for 6 ns and the first OTA; commit 8820cda has the 10 ns window and the OTA with boosted cascodes.
+
+| Run | Old deck | Deck now |
+|---|---|---|
+| +0.5 of full scale, typical, 240 clocks | stops at 3.2467 us | completes at 8820cda, density 0.75, none beyond 3 V, 605 points a clock, 499 s |
+| +0.25, ss, 1.32 V, -40 C, wcs, 240 clocks | stops at 43.97 us | completes at 8820cda, density 0.625, none beyond 3 V, 613 points a clock, 458 s |
+| +0.45, typical, 1000 clocks | completes in 17 minutes | not run |
+| +0.5, typical, 4000 clocks | not run | completes at 834f253, density 0.75 (2970 ones in 3960 clocks), 432 points a clock, 1 h 45 min |
