@@ -7,8 +7,11 @@ in that review except one short numpy run of the ideal loop. A second reading of
 cases 11 to 14. Case 15 is a fault of the plan that the first transistor cut showed. Its fix
 changed the second stage's capacitors, and a fresh reviewer given the specification and the
 changed plan worked cases 16 to 18 through it, by hand and with short numpy charge models of the
-second stage and the ideal loop, without transistor runs. Each case is kept below with the fix we
-made and the test or run that covers it, and with the landing that brings that test.
+second stage and the ideal loop, without transistor runs. Cases 19 to 23 come from a review of the
+first transistor cut, which read the netlists and waveforms and ran the benches outside the project
+at other inputs and corners. Each case is kept below with the fix we made and the test or run that
+covers it, and with the landing that brings that test. Case 20 changed the OTA inside its cell and
+no loop coefficient, common-mode level or block boundary, so it had no fresh review of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -153,3 +156,54 @@ made and the test or run that covers it, and with the landing that brings that t
      - The model must take c2 as (Cs2 + Cd2) / Ci2. One Cd2 unit still breaks the loop (c2 = 0.4,
        b2 = 0.05), so the planted model fault stands.
      - Comes with the model. The rule stands in the open item of ``model``.
+   * - 19
+     - The modulator deck stops with a time step too small at ``vrefp`` on some runs: +0.5 of full
+       scale at typical (3.25 us), the nominal run at ss, 1.32 V, -40 C with wcs passives (44 us),
+       and every 4000-clock run at typical. Other solver settings only moved the stop.
+     - high
+     - The cause is in the simulator, not at ``vrefp``. The kit's PSP model does not limit its
+       terminal voltages between Newton iterations, so a long step across a clock edge can run
+       away to an overflow, and ngspice retries from NaN. The deck puts a breakpoint every 0.2 ns
+       for 10 ns after each clock edge, which keeps the steps through the switching short. The
+       note on the modulator's time-step stops has the evidence.
+     - Both stopping cases complete, and a 4000-clock run at typical completes (the note gives its
+       run and time). ``make transfer`` runs seven DC inputs from -0.7 to +0.7 of full scale at
+       typical and slow_cold, each within 0.02 of (1 + u)/2 (DC transfer note). In this landing.
+   * - 20
+     - ``ota_ac`` at fast_hot gives 53.2 dB at the output common mode but 41.5 dB at 0.14 V a side,
+       because three stacked nMOS devices need about 0.46 V at 125 C and the low side of the swing
+       is 0.36 V. The first integrator swings over that range, so its leak follows I1.
+     - high
+     - One nMOS cascode under each output, its gate driven by a booster that holds the fold node
+       at the level of the sink replica's drain (note on the OTA's gain at the swing, with the
+       three attempts). The output common modes stay at 0.5 V.
+     - The project row ``ota_gain_swing`` (50 dB at every corner). With the OTA extracted,
+       ``ota_ac`` gives 71.5, 70.8 and 63.8 dB at the common mode and 70.7, 70.0 and 56.4 dB at the
+       swing at slow_cold, typical and fast_hot. In this landing.
+   * - 21
+     - ``int1_settle`` loads I1 with ideal 0.28 pF and 0.12 pF capacitors for Cs2 and Cd2, so the
+       next stage's plate parasitics and their corners are not in the settling figure.
+     - medium
+     - The settling circuit carries seven and three 40 fF cap_cmim units a side, drawn as in
+       ``integrator2``, with its estimated plate loads.
+     - ``int1_settling`` and ``int1_charge_linearity`` at every corner. In this landing.
+   * - 22
+     - ``ota_ac``, ``ota_loop`` and ``step`` reach their operating points only through ngspice's
+       transient fallback, so a node may float.
+     - low
+     - ``ota_loop`` starts every solution from nodesets at the transient's levels and holds its
+       inputs through 1 Mohm, because with 100 Mohm the boosted OTA's 70 dB let phase 2 find a
+       second solution (note on the loop bench's second operating point). Only the start of its
+       clocked transient still comes from the fallback, and no figure is read there. With the
+       boosted OTA the operating points of ``ota_ac`` and ``step`` converge by gmin stepping.
+     - The logs of ``signoff sim signoff/chudsm.toml ota_ac ota_loop step`` at the three corners,
+       and the row ``ota_loop_pm_fast_cold_high`` at the crossing where the fallback first showed.
+       In this landing.
+   * - 23
+     - ``make modulator`` prints the density and current and then ends with an error, because
+       ``signoff sim`` also judges ``model_agreement``, which has no figure yet.
+     - low
+     - ``make modulator`` runs the bench ``modulator_run``, the same command with no rows, so its
+       status is that of the simulation. A failed simulation makes the command exit non-zero.
+     - ``make modulator`` on a fresh clone. The tests of ``benches/modulator.py`` cover a failed
+       simulation. In this landing.
