@@ -27,7 +27,7 @@ We read the iterations by running the stopping decks with a small preloaded libr
 
 ## Fix
 
-The deck keeps the time step short where the circuit switches. A flat PWL source, repeated each clock, has a corner every 0.2 ns for 10 ns after each clock edge. Each corner is a breakpoint, and after a breakpoint ngspice limits the next step to a tenth of the gap, so the steps through the switching stay under 0.1 ns. Newton then starts each step close to its solution. The window covers the last switching at slow_cold, the delayed clocks and the DAC gates up to 7.7 ns after an edge.
+The deck keeps the time step short where the circuit switches. A flat PWL source, repeated each clock, has a corner every 0.2 ns for 10 ns after each clock edge. Each corner is a breakpoint, and ngspice starts again with a short step after each one, so the steps through the switching stay at about 0.1 ns or less (at most 0.104 ns in clock 100 of the typical run below). Newton then starts each step close to its solution. The window covers the last switching at slow_cold, the delayed clocks and the DAC gates up to 7.7 ns after an edge.
 
 Iterations beyond 3 V, typical, +0.45 of full scale, 40 clocks, first OTA:
 
@@ -64,4 +64,5 @@ All on the schematic, with the modulator deck of `benches/modulator.py` run outs
 | +0.5 of full scale, typical, 240 clocks | stops at 3.2467 us | completes at 8820cda, density 0.75, none beyond 3 V, 605 points a clock, 499 s |
 | +0.25, ss, 1.32 V, -40 C, wcs, 240 clocks | stops at 43.97 us | completes at 8820cda, density 0.625, none beyond 3 V, 613 points a clock, 458 s |
 | +0.45, typical, 1000 clocks | completes in 17 minutes | not run |
+| +0.5, typical, 1000 clocks | not run | completes at 8820cda, density 0.75 (720 ones in 960 clocks), 603 points a clock, 37 min |
 | +0.5, typical, 4000 clocks | not run | completes at 834f253, density 0.75 (2970 ones in 3960 clocks), 432 points a clock, 1 h 45 min |
