@@ -38,6 +38,9 @@ eocm_sense ocm_sense 0 value={(v(outp) + v(outn))/2}
 ecmfb_servo cmfb_servo hold_level ocm_sense ocm_target 0
 rcmfb_hold cmfb_servo cmfb 1e8
 
+* The start of this clocked transient can come from ngspice's transient fallback, because the CMFB
+* control net has no DC path. No figure is read there. The op and ac below start from the levels
+* found after 8 us and converge without the fallback.
 .control
 save outp outn cmfb vdd
 tran 0.5n 8u

@@ -43,6 +43,8 @@ rinn inn_source inn 1k
 xdut vdd 0 clk inp inn vrefp vrefn bit chudsm
 cbit bit 0 20f ; next stage input, estimate
 
+* The run starts with the supply at 0 V, where the operating point can come from ngspice's
+* transient fallback. The figures are read from the input step on, 20 clocks after the ramp.
 .tran {period / 100} {finish}
 .save v(xdut.i1p) v(xdut.i1n) v(xdut.i2p) v(xdut.i2n) v(bit)
 + v(xdut.xintegrator2.ota_inp) v(xdut.xintegrator2.ota_inn)

@@ -193,12 +193,12 @@ no loop coefficient, common-mode level or block boundary, so it had no fresh rev
      - low
      - ``ota_loop`` starts every solution from nodesets at the transient's levels and holds its
        inputs through 1 Mohm, because with 100 Mohm the boosted OTA's 70 dB let phase 2 find a
-       second solution (note on the loop bench's second operating point). Only the start of its
-       clocked transient still comes from the fallback, and no figure is read there. With the
-       boosted OTA the operating points of ``ota_ac`` and ``step`` converge by gmin stepping.
-     - The logs of ``signoff sim signoff/chudsm.toml ota_ac ota_loop step`` at the three corners,
-       and the row ``ota_loop_pm_fast_cold_high`` at the crossing where the fallback first showed.
-       In this landing.
+       second solution (note on the loop bench's second operating point). In all three benches
+       only the start of the clocked transient still comes from the fallback at some corners, and
+       each deck says why no figure is read there. Every later op converges without it.
+     - The logs of the CI run of this landing (``ota_ac``, ``ota_loop`` and ``step`` at the three
+       corners), and the row ``ota_loop_pm_fast_cold_high`` at the crossing where the fallback
+       first showed. In this landing.
    * - 23
      - ``make modulator`` prints the density and current and then ends with an error, because
        ``signoff sim`` also judges ``model_agreement``, which has no figure yet.

@@ -6,10 +6,12 @@ clock, with a full scale of ±0.6 V differential set by the bench-supplied refer
 VREFN 0.2 V). It is meant as IP for an industrial sensor-interface chip, working from -40 to 125 C
 on 1.08 to 1.32 V. Both integrators use a pMOS-input folded-cascode OTA biased by a self-biased
 constant-gm reference with start-up, so that the input-pair gm, and with it the settling, stays
-steady over temperature and supply.
+steady over temperature and supply. The OTA's nMOS cascodes are gain-boosted, so that it keeps its
+gain with its outputs at the swing at 125 C.
 
-Every block is transistors in hand-written SPICE on the kit's devices. The layout of the first OTA
-and the Python model of the loop are not built yet and stand in `signoff/pending`.
+Every block is transistors in hand-written SPICE on the kit's devices. The first OTA with its CMFB
+is drawn by a klayout.db script, and every bench simulates its extracted netlist. The Python model
+of the loop is not built yet and stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -31,37 +33,51 @@ in the datasheet (`doc/datasheet.md`), and the plan's review in `doc/design_revi
 ## Results
 
 Each figure below is the worst over the three corners (typical, slow_cold at ss, 1.08 V and
--40 C, fast_hot at ff, 1.32 V and 125 C), from the transistor schematic with estimated wire loads,
-in runs of `signoff sim signoff/chudsm.toml BENCH --corner typical,slow_cold,fast_hot`. Nothing is
-from an extracted layout yet. The datasheet has the figures at each corner.
+-40 C, fast_hot at ff, 1.32 V and 125 C), from the CI run of commit 69fcd7b (`.ci/run` on a fresh
+clone). In `signoff/chudsm.toml` the first OTA is its extracted layout (capacitance only, parallel
+fingers merged) in every bench, for OTA1 and OTA2 alike, and the other blocks are schematics with
+estimated wire loads. The datasheet has the figures at each corner.
 
-| Row | Limit | Worst | Bench | From |
-|---|---|---|---|---|
-| density_typical | 0.605 to 0.645 | 0.625 | `modulator` | transistors |
-| density | 0.605 to 0.645 | 0.625 | `modulator` | transistors |
-| density_mismatch (5 samples a corner) | 0.605 to 0.645 | 0.62 to 0.63 | `modulator` | transistors |
-| supply_current at typical | ≤ 400 uA | 283 uA | `modulator` | transistors |
-| ota_gain | ≥ 50 dB | 53.2 dB | `ota_ac` | transistors, not yet extracted |
-| int1_settling | ≤ 0.1% | 0.021% | `int1_settle` | transistors, not yet extracted |
-| ota_loop_pm (both OTAs, both phases) | ≥ 60 deg | 71.5 deg | `ota_loop` | transistors |
-| cmfb_loop_pm (both OTAs, both phases) | ≥ 45 deg | 72.8 deg | `ota_loop` | transistors |
-| gm_drift | ≤ 15% | 4.3% | `gm_drift` | transistors |
-| bias_startup | ≤ 1% | 0.0002% | `startup` | transistors |
-| comparator_resolve | ≤ 20 ns | 1.13 ns | `comparator` | transistors |
-| model_agreement | ≤ 10% | not built | `modulator` | model, pending |
-| sndr | ≥ 78 dB | not built | | model, pending |
-| sndr_stretch | ≥ 84 dB, stretch | not built | | model, pending |
+| Row | Limit | Worst | Bench |
+|---|---|---|---|
+| density_typical | 0.605 to 0.645 | 0.625 | `modulator` |
+| density | 0.605 to 0.645 | 0.625 | `modulator` |
+| density_mismatch (5 samples at each corner) | 0.605 to 0.645 | 0.625 to 0.63 | `modulator` |
+| supply_current at typical | ≤ 400 uA | 315 uA | `modulator` |
+| ota_gain | ≥ 50 dB | 63.8 dB | `ota_ac` |
+| int1_settling | ≤ 0.1% | 0.0012% | `int1_settle` |
+| ota_loop_pm (both OTAs, both phases) | ≥ 60 deg | 65.5 deg | `ota_loop` |
+| cmfb_loop_pm (both OTAs, both phases) | ≥ 45 deg | 71.0 deg | `ota_loop` |
+| gm_drift | ≤ 15% | 4.3% | `gm_drift` |
+| bias_startup | ≤ 1% | 0.0002% | `startup` |
+| comparator_resolve | ≤ 20 ns | 1.13 ns | `comparator` |
+| model_agreement | ≤ 10% | not built | `modulator` |
+| sndr | ≥ 78 dB | not built | |
+| sndr_stretch | ≥ 84 dB, stretch | not built | |
+
+The drawn OTA alone (`signoff/ota.toml`, its extracted netlist with the bias pin fed at 7.5 uA) has
+zero DRC errors in the kit's deck, matches its schematic in LVS, and gives 60.0 dB of DC gain at
+fast_hot (70.9 dB at typical, 70.3 dB at slow_cold). It is 96.8 um by 199.9 um (19,355 um²).
 
 The project's own rows, which the specification does not lock:
 
 | Row | Limit | Worst | Bench |
 |---|---|---|---|
+| ota_gain_swing (outputs at 0.14 V a side) | ≥ 50 dB | 56.4 dB | `ota_ac` |
 | startup_injection | ≤ 1% | 0.0004% | `startup` |
 | clock_clear_gap | ≥ 0.3 ns | 0.60 ns | `clock_gen` |
 | clock_edges | ≤ 1.5 ns | 1.20 ns | `clock_gen` |
-| int1_charge_linearity | ≤ 0.1% | 0.060% | `int1_settle` |
-| stage2_summing_common_mode | ≤ 0.05 V | 0.014 V | `step` |
-| int1_settle_null (typical) | ≤ 0.01% | 0.00001% | `int1_settle_null` |
+| int1_charge_linearity | ≤ 0.1% | 0.023% | `int1_settle` |
+| stage2_summing_common_mode | ≤ 0.05 V | 0.013 V | `step` |
+| int1_settle_null (typical) | ≤ 0.01% | 0.00008% | `int1_settle_null` |
+| int1_charge_linearity_slow_cold_high (ss, 1.32 V, -40 C) | ≤ 0.1% | 0.029% | `int1_settle` |
+| int1_settling_fast_hot_low (ff, 1.08 V, 125 C) | ≤ 0.1% | 0.0004% | `int1_settle` |
+| ota_loop_pm_fast_cold_high (ff, 1.32 V, -40 C) | ≥ 60 deg | 64.3 deg | `ota_loop` |
+| cmfb_loop_pm_fast_cold_high (ff, 1.32 V, -40 C) | ≥ 45 deg | 70.7 deg | `ota_loop` |
+| layout rules of our own script (LU.b, wide-line spaces, port labels) | 0 | 0 | `layout_rules` (OTA layout) |
+
+The last four rows before the layout rules keep cases of the crossing run (`make crossings`, note
+on the crossings in `doc/`) at their crossings.
 
 ![I1 and the bit at typical](doc/modulator_typical.png)
 
@@ -76,24 +92,37 @@ with the packages in `requirements.txt` first.
 
 | Command | What it does |
 |---|---|
-| `make modulator` | runs the whole modulator at the typical corner, with its five mismatch samples, and prints density, supply current and I1 |
-| `make test` | runs the tests of our own measurements (`pytest`) |
+| `make modulator` | draws and extracts the first OTA, then runs the whole modulator once at typical (nominal devices) and prints density, supply current and I1. It ends with status 0 when the run completes and non-zero when a simulation fails |
+| `make test` | runs the tests of our own measurements, the layout rule script and the netlist merge (`pytest`) |
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
-GNU make, patch, Python 3.11 with venv, and `signoff`, the sign-off command. `signoff run
-signoff/chudsm.toml` (or `make signoff`) judges every row of the specification at every corner. Its
-last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is listed in `signoff/pending`.
+KLayout with its Python module, Magic and Netgen (for signoff's LVS and extraction), GNU make,
+patch, Python 3.11 with venv, and `signoff`, the sign-off command. `signoff run
+signoff/chudsm.toml` (or `make signoff`) judges every row of the specification at every corner, and
+`signoff run signoff/ota.toml` the drawn OTA alone. The last line of each is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`.
 
-Other targets record single runs: `make timing` (24-clock run cost), `make switches` (switch
-on-resistance at slow_cold, not a row) and `make step` (peaks of I1 and I2 and the second stage's
-summing common mode after an input step, at typical). `build/venv/bin/python doc/plot_modulator.py
-TABLE PNG` draws the plot of the results from the `modulator.table` of a modulator run.
+| Target | What it does |
+|---|---|
+| `make layout` | runs `layout/ota.py`, which writes `build/layout/ota.gds` |
+| `make extracted` | extracts the OTA with `signoff extract` and merges its parallel fingers for the modulator benches |
+| `make layout-plot` | draws `doc/ota_layout.png` |
+| `make transfer` | the DC transfer at seven inputs, at typical and slow_cold (note on the DC transfer) |
+| `make crossings` | each block's shortest bench at the six crossings of the specification's ranges (note on the crossings) |
+| `make timing` | a 24-clock run for the run cost |
+| `make switches` | switch on-resistance at slow_cold, not a row |
+| `make step` | peaks of I1 and I2 and the second stage's summing common mode after an input step, at typical |
 
-CI (`.ci/run`) installs what is missing, builds the Python environment, runs `make test`, prints
-`signoff/pending` and runs `signoff run` on each configuration in `signoff/`. It passes on SIGNOFF
-PASS or SIGNOFF OPEN, and the verdict stays SIGNOFF OPEN while `signoff/pending` has rows. A whole
-run takes about 8 minutes on 8 cores (the run-cost note in `doc/` has the measurement).
+`build/venv/bin/python doc/plot_modulator.py TABLE PNG` draws the plot of the results from the
+`modulator.table` of a modulator run.
+
+CI (`.ci/run`) installs what is missing, builds the Python environment, draws and extracts the OTA,
+runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in
+`signoff/`. It passes on SIGNOFF PASS or SIGNOFF OPEN, and the verdict stays SIGNOFF OPEN while
+`signoff/pending` has rows. The run of commit 69fcd7b took 52 minutes on 8 cores shared with other
+work, ending SIGNOFF OPEN for `chudsm` and SIGNOFF PASS for `ota` (the run-cost note has the
+measurement).
 
 ## Layout of the repository
 
@@ -101,6 +130,8 @@ run takes about 8 minutes on 8 cores (the run-cost note in `doc/` has the measur
 |---|---|
 | `circuits/` | one leaf block a file, then the integrators and the top level |
 | `benches/` | ngspice decks, and the modulator command bench |
-| `signoff/` | the configuration, the copied locked limits and the list of open items |
-| `tests/` | tests of the modulator measurement, with `cases/` and planted `faults/` |
-| `doc/` | datasheet, design review, run cost, switch results and one note for each design failure |
+| `layout/` | the klayout.db script of the OTA, its plot, our own rule script and the netlist merge |
+| `signoff/` | the two configurations, the copied locked limits and the list of open items |
+| `crossings/` | the configuration of the crossing corners |
+| `tests/` | tests of the modulator measurement, the rule script and the netlist merge, with `cases/` and planted `faults/` |
+| `doc/` | datasheet, design review, run cost, switch results, DC transfer, crossings, layout plot and one note for each design failure |

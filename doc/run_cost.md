@@ -30,3 +30,27 @@ The 18 runs took 10 minutes of wall time in three rounds of about 3.5 minutes. E
 ## CI wall time
 
 The sign-off runs the 18 modulator transients next to the block benches, the settling benches and the planted faults on eight cores. The whole of `.ci/run` on a fresh clone of commit 5126b23, with an empty HOME, took 7 min 53 s, of which the spec rows took 433 s and the planted faults 28 s. That run ended SIGNOFF FAIL on one planted fault, `ota_ac_without_hold`, which is now listed as a miss in the open items.
+
+## With the drawn OTA and short steps at the clock edges
+
+Two later changes raised the cost of a modulator run. The deck now keeps the time step short for
+10 ns after each clock edge (note on the modulator's time-step stops), which takes about 600 time
+points a clock in place of about 220. The first OTA is now its extracted layout. Magic's netlist
+gives each finger its own device (255 transistors in place of 62), and a step then cost three times
+as much, so `make extracted` merges the parallel fingers and leaves out the shorted dummies. With
+the merged netlist `ota_ac` gives the same figures to 0.001 dB as with Magic's.
+
+`make timing` (24 clocks, typical), on one otherwise quiet run of the machine:
+
+| OTA netlist | Steps per clock | ms per step | Wall time |
+|---|---|---|---|
+| schematic | 648 | 4.11 | 65 s |
+| extracted, one device a finger | 639 | 12.19 | 199 s |
+| extracted, fingers merged (the benches now) | 640 | 4.60 | 76 s |
+
+In the CI run of commit 69fcd7b the 18 modulator runs took 600 steps a clock at 7.3 to 8.2 ms a
+step, 12 to 20 minutes each, eight at a time next to other work on the machine. We set `minutes =
+45` on the modulator bench. The whole `.ci/run` took 52 min 20 s, of which the spec rows of
+`chudsm` took 2948 s, its planted faults 46 s, and the whole `ota` configuration about 2 minutes.
+That is over the 30-minute aim. The 18 modulator transients, which the locked rows ask for, take
+most of it.
