@@ -2,7 +2,7 @@
 
 chudsm is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator on IHP SG13G2 1.2 V devices. It converts a 20 kHz band at an oversampling ratio of 128 from a 5.12 MHz clock and delivers one bit a clock. Full scale is ±0.6 V differential, set by the references VREFP = 0.8 V and VREFN = 0.2 V that the chip supplies. Both integrators use a pMOS-input folded-cascode OTA with a switched-capacitor CMFB, biased by a self-biased constant-gm reference with a start-up circuit, so that the input-pair gm and with it the settling stay steady from -40 to 125 C and from 1.08 to 1.32 V.
 
-Every block is transistors on the kit's devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd). All figures below are from the schematic with junction areas and estimated wire loads. The layout of the first OTA and the Python model that gives the SNDR are not built yet.
+Every block is transistors on the kit's devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd). The first OTA with its CMFB is drawn, and every bench simulates its extracted netlist (capacitance only) for both OTAs. The other blocks are schematics with junction areas and estimated wire loads. The Python model that gives the SNDR is not built yet.
 
 ## Ports
 
@@ -61,7 +61,7 @@ The gap between the phases is 2.3 to 3.7 ns, and each delayed phase ends 1.2 to 
 | Cell | Content | Current |
 |---|---|---|
 | `cgm_bias` | beta-multiplier with its rppd resistor in the source of a 4:1 pMOS pair, cascoded mirrors, a start-up device that conducts only while the core carries no current, outputs of 7.5 uA for OTA1 and 2.5 uA for OTA2 | 7.7 uA at its OTA1 output (`startup` bench) |
-| `ota` | pMOS-input folded cascode with stacked nMOS cascodes, switched-capacitor CMFB referred to a replica of one output branch | tail of 90 uA in OTA1 and 30 uA in OTA2, by design |
+| `ota` | pMOS-input folded cascode whose nMOS cascodes are gain-boosted, switched-capacitor CMFB referred to a replica of one output branch | tail of 90 uA in OTA1 and 30 uA in OTA2, by design |
 | `comparator` | StrongARM with nMOS inputs of L = 0.5 um, two buffer inverters and a NAND SR latch | 0.63 uA (`comparator` bench) |
 | `clock_gen` | cross-coupled NAND generator with release senses on the delayed phases, poly RC delays, drivers for 0.5 pF | 13.1 uA (`clock_gen` bench, estimated loads) |
 | `dac_drive` | NAND gates of the bit and φ2d that steer the reference switches of both integrators | 2.0 uA (`comparator` bench) |
@@ -70,39 +70,48 @@ Currents are at typical. The whole modulator draws 283 uA at typical (`modulator
 
 The integrators (`integrator1`, `integrator2`) and the top level (`chudsm`) are non-leaf files that the benches include. The switch sizes and their on-resistance over the corners are in the switch note.
 
+## Layout
+
+The first OTA with its CMFB is drawn by `layout/ota.py` with the kit's PCells and takes 96.8 um by 199.9 um (19,355 um²). The input pair is one row of 18 fingers in ABBA order, the sinks and nMOS cascodes are folded into two rows with the sides exchanged, the pMOS sources, cascodes and tail are interdigitated, every array has dummies at its ends, and the CMFB capacitors, switches and boosters are mirrored between the outputs. Every row has a substrate or well tie strip. The CMFB summing nets are shielded by vss straps, because unequal coupling to the reference plates moved the output common mode by 20 mV in the first extraction.
+
+![OTA layout](ota_layout.png)
+
 ## Results
 
-All figures are from the schematic. Each run is `signoff sim signoff/chudsm.toml BENCH --corner CORNER` at the corner named, where slow_cold is ss, 1.08 V and -40 C and fast_hot is ff, 1.32 V and 125 C.
+Every figure is from the CI run of commit 69fcd7b, with the first OTA extracted and the other blocks as schematics. slow_cold is ss, 1.08 V and -40 C, and fast_hot is ff, 1.32 V and 125 C.
 
 | Figure | Bench | Limit | slow_cold | typical | fast_hot |
 |---|---|---|---|---|---|
-| OTA DC gain (dB) | `ota_ac` | ≥ 50 | 62.0 | 59.7 | 53.2 |
-| OTA gain at ±0.14 V a side (dB) | `ota_ac` | | 61.8 | 59.2 | 41.5 |
-| first-integrator settling error (%) | `int1_settle` | ≤ 0.1 | 0.0099 | 0.0079 | 0.021 |
-| first-integrator charge nonlinearity (%) | `int1_settle` | ≤ 0.1 | 0.014 | 0.060 | 0.047 |
-| settling bench null run (%) | `int1_settle_null` | ≤ 0.01 | | 0.00001 | |
-| differential phase margin, worst OTA and phase (deg) | `ota_loop` | ≥ 60 | 72.6 | 71.5 | 71.8 |
-| common-mode phase margin, worst OTA and phase (deg) | `ota_loop` | ≥ 45 | 73.8 | 72.8 | 74.0 |
-| input-pair gm drift over temperature and supply (%) | `gm_drift` | ≤ 15 | 3.0 | 2.9 | 4.3 |
+| OTA DC gain (dB) | `ota_ac` | ≥ 50 | 71.5 | 70.8 | 63.8 |
+| OTA gain at ±0.14 V a side (dB) | `ota_ac` | ≥ 50 | 70.7 | 70.0 | 56.4 |
+| drawn OTA alone, bias pin at 7.5 uA (dB) | `ota_open_loop` | ≥ 50 | 70.3 | 70.9 | 60.0 |
+| first-integrator settling error (%) | `int1_settle` | ≤ 0.1 | 0.0012 | 0.0002 | 0.0007 |
+| first-integrator charge nonlinearity (%) | `int1_settle` | ≤ 0.1 | 0.0041 | 0.013 | 0.023 |
+| settling bench null run (%) | `int1_settle_null` | ≤ 0.01 | | 0.00008 | |
+| differential phase margin, worst OTA and phase (deg) | `ota_loop` | ≥ 60 | 66.8 | 65.8 | 65.5 |
+| common-mode phase margin, worst OTA and phase (deg) | `ota_loop` | ≥ 45 | 72.3 | 71.0 | 72.4 |
+| input-pair gm drift over temperature and supply (%) | `gm_drift` | ≤ 15 | 2.9 | 3.2 | 4.3 |
 | bias error 5 us after 1.08 V (%) | `startup` | ≤ 1 | 0.00004 | 0 | 0.0002 |
 | start-up current against the core (%) | `startup` | ≤ 1 | 0.0000 | 0.0000 | 0.0004 |
 | comparator resolve time for 1 mV (ns) | `comparator` | ≤ 20 | 1.13 | 0.65 | 0.47 |
 | clock clear gap (ns) | `clock_gen` | ≥ 0.3 | 0.82 | 0.63 | 0.60 |
 | clock edges into 0.5 pF (ns) | `clock_gen` | ≤ 1.5 | 1.20 | 0.82 | 0.77 |
-| second-stage summing common mode off VREFN (V) | `step` | ≤ 0.05 | 0.0057 | 0.0091 | 0.014 |
-| peak I1 after a step to 0.7 of full scale (V, differential) | `step` | | 0.21 | 0.25 | 0.27 |
-| peak I2 after a step to 0.7 of full scale (V, differential) | `step` | | 0.10 | 0.21 | 0.25 |
+| second-stage summing common mode off VREFN (V) | `step` | ≤ 0.05 | 0.0097 | 0.013 | 0.011 |
+| peak I1 after a step to 0.7 of full scale (V, differential) | `step` | | 0.25 | 0.25 | 0.22 |
+| peak I2 after a step to 0.7 of full scale (V, differential) | `step` | | 0.20 | 0.20 | 0.14 |
+
+The same run kept four cases of the crossings as rows: charge nonlinearity 0.029% at ss, 1.32 V and -40 C, settling error 0.0004% at ff, 1.08 V and 125 C, and phase margins of 64.3 deg differential and 70.7 deg common mode at ff, 1.32 V and -40 C. The other crossings are in the note on the crossings (schematic, before the mends).
 
 The whole modulator at 0.25 of full scale (`modulator` bench, 240 clocks, the first 40 discarded):
 
 | Figure | Limit | slow_cold | typical | fast_hot |
 |---|---|---|---|---|
 | bit density, nominal | 0.605 to 0.645 | 0.625 | 0.625 | 0.625 |
-| bit density, 5 mismatch samples | 0.605 to 0.645 | 0.625 | 0.62 to 0.63 | 0.62 to 0.63 |
-| supply current (uA), nominal | ≤ 400 at typical | 192 | 283 | 499 |
-| supply current (uA), 5 mismatch samples | | 179 to 195 | 268 to 287 | 484 to 504 |
-| RMS of I1 at the end of φ1 (mV, differential), nominal | | 76.0 | 76.0 | 76.4 |
+| bit density, 5 mismatch samples | 0.605 to 0.645 | 0.625 | 0.625 to 0.63 | 0.625 to 0.63 |
+| supply current (uA), nominal | ≤ 400 at typical | 218 | 315 | 521 |
+| supply current (uA), 5 mismatch samples | | 203 to 243 | 300 to 343 | 506 to 553 |
+| RMS of I1 at the end of φ1 (mV, differential), nominal | | 76.2 | 75.2 | 76.2 |
 
-These are from `signoff sim signoff/chudsm.toml modulator --corner typical,slow_cold,fast_hot`, 18 runs with the offsets untrimmed. The specification bounds the supply current at typical only. At fast_hot it is 499 uA, because the constant-gm bias raises every current there to hold the input-pair gm.
+These are the 18 runs of the CI run, with the offsets untrimmed. The specification bounds the supply current at typical only. At fast_hot it is 521 uA, because the constant-gm bias raises every current there to hold the input-pair gm. The DC transfer from -0.7 to +0.7 of full scale is in the note on the DC transfer.
 
 The ideal density is 0.625. Peak SNDR, the figure of the specification that the model gives, is not computed yet.
