@@ -2,7 +2,7 @@
 
 ## Cause
 
-Runs of the modulator deck stopped with "Timestep too small ... trouble with node vrefp". Earlier runs of 4000 clocks at typical stopped so at 157, 493 and 781 us, with trapezoidal or gear integration and with or without KLU. Two cases repeat exactly: a DC input of +0.5 of full scale at typical stops at 3.2467 us, and +0.25 at ss, 1.32 V, -40 C with the corner's resistor and capacitor at wcs stops at 43.97 us.
+Runs of the modulator deck stopped with "Timestep too small ... trouble with node vrefp". Earlier runs of 4000 clocks at typical stopped the same way at 157, 493 and 781 us, with trapezoidal or gear integration and with or without KLU. Two cases repeat exactly: a DC input of +0.5 of full scale at typical stops at 3.2467 us, and +0.25 at ss, 1.32 V, -40 C with the corner's resistor and capacitor at wcs stops at 43.97 us.
 
 Each stop is one Newton iteration that ran away. In the typical case ngspice tried a 0.43 ns step to the end of a falling clock edge, across the switching of the clock generator's input stage and the start of the comparator's precharge. For nine iterations the clock generator's nodes swung by up to 5 V. The tenth iteration put the comparator's internal nodes at +1.7 kV and -1.0 kV, the next spread to the integrators, and the twelfth reached 1e82 V. The kit's PSP model, compiled for ngspice's OSDI interface, does not limit the terminal voltages from one iteration to the next, as ngspice's own MOS models do, so nothing held the iterates back. Its evaluation overflowed and the solution became NaN. ngspice starts each retry at a shorter step from the last iterate, so every retry down to 2.5e-21 s began from NaN terminal voltages and failed. The ss case ran away the same way 2.9 ns after a rising edge.
 
