@@ -4,7 +4,7 @@ At a DC input u, in fractions of full scale, the mean bit density of a single-bi
 
 ## Results
 
-From the schematic with estimated wire loads, nominal devices (no mismatch), 240 clocks of which the first 40 are discarded, so the density moves in steps of 0.005. Run time is the wall time of the ngspice run, with two runs at a time next to other work on the machine. Every run completed, and every error is within one step of 0.005. The largest, +0.005, is at zero input at both corners and at +0.7 at slow_cold.
+From the schematic with estimated wire loads, nominal devices (no mismatch), 240 clocks of which the first 40 are discarded, so the density moves in steps of 0.005. Run time is the wall time of the ngspice run, with two runs at a time next to other work on the machine. Every run completed, and every error is within one step of 0.005. The largest are one step: +0.005 at zero input at both corners and -0.005 at +0.7 at slow_cold.
 
 | Input u | Expected (1 + u) / 2 | Density, typical | Error, typical | Density, slow_cold | Error, slow_cold | Run time, typical | Run time, slow_cold |
 |---|---|---|---|---|---|---|---|
