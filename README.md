@@ -120,9 +120,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 CI (`.ci/run`) installs what is missing, builds the Python environment, draws and extracts the OTA,
 runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in
 `signoff/`. It passes on SIGNOFF PASS or SIGNOFF OPEN, and the verdict stays SIGNOFF OPEN while
-`signoff/pending` has rows. The run of commit 69fcd7b took 52 minutes on 8 cores shared with other
-work, ending SIGNOFF OPEN for `chudsm` and SIGNOFF PASS for `ota` (the run-cost note has the
-measurement).
+`signoff/pending` has rows. The run of commit 65baa0e on a fresh clone with an empty HOME took
+29 min 38 s on 8 cores, ending SIGNOFF OPEN for `chudsm` and SIGNOFF PASS for `ota`, with every
+figure equal to the run of 69fcd7b that the results quote (the run-cost note has the measurement).
 
 ## Layout of the repository
 

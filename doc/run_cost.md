@@ -52,5 +52,8 @@ In the CI run of commit 69fcd7b the 18 modulator runs took 600 steps a clock at 
 step, 12 to 20 minutes each, eight at a time next to other work on the machine. We set `minutes =
 45` on the modulator bench. The whole `.ci/run` took 52 min 20 s, of which the spec rows of
 `chudsm` took 2948 s, its planted faults 46 s, and the whole `ota` configuration about 2 minutes.
-That is over the 30-minute aim. The 18 modulator transients, which the locked rows ask for, take
-most of it.
+That run shared the machine with other simulations. The run of commit 65baa0e, which changed only
+comments and documents after 69fcd7b and gave every figure equal, had the machine to itself: each
+modulator run took 8.4 to 9.1 minutes, the spec rows of `chudsm` 1611 s, its planted faults 45 s,
+and the whole `.ci/run` 29 min 38 s, just inside the 30-minute aim. The 18 modulator transients,
+which the locked rows ask for, take most of it.
