@@ -72,7 +72,7 @@ The integrators (`integrator1`, `integrator2`) and the top level (`chudsm`) are 
 
 ## Layout
 
-The first OTA with its CMFB is drawn by `layout/ota.py` with the kit's PCells and takes 96.8 um by 199.9 um (19,355 um²). The input pair is one row of 18 fingers in ABBA order, the sinks and nMOS cascodes are folded into two rows with the sides exchanged, the pMOS sources, cascodes and tail are interdigitated, every array has dummies at its ends, and the CMFB capacitors, switches and boosters are mirrored between the outputs. Every row has a substrate or well tie strip. The CMFB summing nets are shielded by vss straps, because unequal coupling to the reference plates moved the output common mode by 20 mV in the first extraction.
+The first OTA with its CMFB is drawn by `layout/ota.py` with the kit's PCells and takes 96.8 um by 199.9 um (19,355 um²). The input pair is one row of 18 fingers in ABBA order, the sinks and nMOS cascodes are folded into two rows with the sides exchanged, the pMOS sources, cascodes and tail are interdigitated, every array has dummies at its ends, and the CMFB capacitors, switches and boosters are mirrored between the outputs. Every row has a substrate or well tie strip. The CMFB summing nets are shielded by vss straps, because unequal coupling to the reference plates moved the output common mode by 20 mV in the first extraction (`ota_open_loop`, extracted, note on the drawn OTA's common mode).
 
 ![OTA layout](ota_layout.png)
 
