@@ -4,7 +4,7 @@ SIGNOFF := signoff
 CONFIG := signoff/chudsm.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup modulator test signoff timing transfer switches step crossings layout extracted layout-plot clean
+.PHONY: all setup modulator test signoff model sine plots gm timing transfer switches step crossings layout extracted layout-plot clean
 
 all: test
 
@@ -26,13 +26,25 @@ test: setup
 signoff: extracted
 	$(SIGNOFF) run $(CONFIG)
 
+# LOOP MODEL
+model: extracted
+	$(SIGNOFF) sim $(CONFIG) model --corner typical,slow_cold,fast_hot --samples 0 -j 3 --out build/model
+
 # RECORDED RUNS
+# The transistor sine run takes about two and a half hours on one core.
+sine: extracted
+	$(SIGNOFF) sim $(CONFIG) sine --corner typical --samples 0 --out build/sine
+	$(PYTHON) doc/plot_spectrum.py build/sine/spec/sine/typical build/model/spec/model/typical doc/spectrum.png
+
 timing: extracted
 	$(SIGNOFF) sim $(CONFIG) modulator_timing --corner typical
 
 transfer: extracted
 	$(SIGNOFF) sim $(CONFIG) transfer_minus_70 transfer_minus_47 transfer_minus_23 transfer_zero \
 		transfer_plus_23 transfer_plus_47 transfer_plus_70 --corner typical,slow_cold --out build/transfer -j 4
+
+gm: extracted
+	$(SIGNOFF) sim $(CONFIG) gm_drift --corner typical,slow_cold,fast_hot --samples 0 -j 3 --out build/gm_drift
 
 switches: extracted
 	$(SIGNOFF) sim $(CONFIG) switches --corner slow_cold
@@ -52,6 +64,11 @@ layout:
 extracted: setup layout
 	$(SIGNOFF) extract signoff/ota.toml ota
 	$(PYTHON) layout/merge_fingers.py build/extracted/ota.spice build/extracted/ota_merged.spice
+
+plots:
+	$(PYTHON) doc/plot_results.py sndr build/model doc/sndr_amplitude.png
+	$(PYTHON) doc/plot_results.py transfer build/transfer doc/dc_transfer.png
+	$(PYTHON) doc/plot_results.py gm build/gm_drift doc/gm_drift.png
 
 layout-plot: layout
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py

@@ -9,6 +9,9 @@ from time import monotonic
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import capacitors, loop  # noqa: E402
+
 FULL_SCALE = 0.6
 INPUT_FRACTION = 0.25
 CLOCKS = 240
@@ -17,7 +20,7 @@ TRANSFER_TOLERANCE = 0.02
 RAMP = 1e-6
 MARK_SPACING = 0.2e-9
 MARK_WINDOW = 10e-9
-COLUMNS = ("phi1", "bit", "i1", "idd")
+COLUMNS = ("phi1", "bit", "i1", "i2", "idd")
 NGSPICE_FAULTS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
                             r"interrupted due to error|Unable to open|no such vector")
 
@@ -32,12 +35,23 @@ def edge_marks(period, spacing=MARK_SPACING, window=MARK_WINDOW):
     return [edge + index * spacing for edge in (0, period / 2) for index in range(count + 1)] + [period]
 
 
-def deck(header, netlist, clocks, fclk, vicm, vdd, table, fraction=INPUT_FRACTION):
+def input_sources(vicm, fraction, sine=None):
+    """The two input sources: a DC level, or a sine of (amplitude, frequency) in fractions of full scale."""
+    if sine is None:
+        half = fraction * FULL_SCALE / 2
+        return f"vinp inp_source 0 {{vicm + {half}}}\nvinn inn_source 0 {{vicm - {half}}}"
+    amplitude, frequency = sine
+    half = amplitude * FULL_SCALE / 2
+    return (f"vinp inp_source 0 sin({vicm} {half} {frequency} {RAMP})\n"
+            f"vinn inn_source 0 sin({vicm} {-half} {frequency} {RAMP})")
+
+
+def deck(header, netlist, clocks, fclk, vicm, vdd, table, fraction=INPUT_FRACTION, sine=None):
     period = 1 / fclk
     stop = RAMP + (clocks + 0.75) * period
-    differential = fraction * FULL_SCALE
     marks = " ".join(f"{time:.12g} 0" for time in edge_marks(period))
-    return f"""chudsm at {fraction} of full scale, {clocks} clocks
+    title = f"{fraction} of full scale" if sine is None else f"a sine of {sine[0]} of full scale at {sine[1]:.6g} Hz"
+    return f"""chudsm at {title}, {clocks} clocks
 .include "{header}"
 .include "{netlist}"
 .include "{ROOT}/circuits/integrator1.sp"
@@ -68,9 +82,8 @@ vmarks marks 0 pwl({marks}) r=0 td={RAMP}
 rmarks marks 0 1k
 
 * INPUT, 1 KOHM PER SIDE
-vinp inp_source 0 {{vicm + {differential / 2}}}
+{input_sources(vicm, fraction, sine)}
 rinp inp_source inp 1k
-vinn inn_source 0 {{vicm - {differential / 2}}}
 rinn inn_source inn 1k
 
 xdut vdd 0 clk inp inn vrefp vrefn bit chudsm
@@ -80,14 +93,15 @@ cbit bit 0 20f ; next stage input, estimate
 * The shunts give floating nets a DC path.
 .options method=trap reltol=1e-3 abstol=1e-10 klu rshunt=1e12
 .tran 2n {stop}
-.save v(xdut.phi1) v(bit) v(xdut.i1p) v(xdut.i1n) i(vsupply)
+.save v(xdut.phi1) v(bit) v(xdut.i1p) v(xdut.i1n) v(xdut.i2p) v(xdut.i2n) i(vsupply)
 
 .control
 run
 rusage trantime tranpoints
 let i1 = v(xdut.i1p) - v(xdut.i1n)
+let i2 = v(xdut.i2p) - v(xdut.i2n)
 let idd = -i(vsupply)
-wrdata {table} v(xdut.phi1) v(bit) i1 idd
+wrdata {table} v(xdut.phi1) v(bit) i1 i2 idd
 .endc
 .end
 """
@@ -149,13 +163,18 @@ def mean_current(time, current, start, stop):
     return np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
 
-def measure(time, waves, vdd, clocks, discarded, guard=1e-9):
+def samples(time, waves, vdd, clocks, discarded, guard=1e-9):
+    """The bit, I1 and I2 of each counted clock, read at the end of phase 1."""
     instants = end_of_phase1(time, waves["phi1"], vdd, guard)
     if len(instants) < clocks:
         raise MeasurementError(f"phi1 fell {len(instants)} times, fewer than the {clocks} clocks asked for")
     instants = instants[discarded:clocks]
     stream = bits(time, waves["bit"], instants, vdd)
-    i1 = np.interp(instants, time, waves["i1"])
+    return instants, stream, np.interp(instants, time, waves["i1"]), np.interp(instants, time, waves["i2"])
+
+
+def measure(time, waves, vdd, clocks, discarded, guard=1e-9):
+    instants, stream, i1, _ = samples(time, waves, vdd, clocks, discarded, guard)
     return {
         "density": stream.mean(),
         "ones": int(stream.sum()),
@@ -166,19 +185,54 @@ def measure(time, waves, vdd, clocks, discarded, guard=1e-9):
     }
 
 
+def write_samples(path, first_clock, stream, i1, i2):
+    with open(path, "w") as output:
+        output.write("clock bit i1 i2\n")
+        for index, (bit, level1, level2) in enumerate(zip(stream, i1, i2)):
+            output.write(f"{first_clock + index} {bit} {level1:.9e} {level2:.9e}\n")
+
+
+def rms(values):
+    return float(np.sqrt(np.mean(np.square(values))))
+
+
+def agreement(stream, i1, i2, inputs, reference, units):
+    """Errors in percent of the model's equations against the circuit, from the recorded bits, I1 and I2.
+
+    The first integrator's equation is replayed on the bits from the first recorded I1, and the RMS
+    of I1 is compared. The second integrator's change at each clock is predicted from the recorded
+    I1 and bit, and the RMS of the prediction error is taken against the RMS of the change. Only the
+    netlist's capacitors and this run's input and references enter.
+    """
+    if len(stream) < 3 or rms(i1) == 0 or np.ptp(i2) == 0:
+        raise MeasurementError("too few clocks or a flat I1 or I2 to compare with the model")
+    parameters = loop.Parameters(reference=reference, units=units)
+    bits = 2 * np.asarray(stream) - 1
+    replayed = loop.replay(parameters, inputs, bits, i1[0])
+    predicted = loop.stage2_change(parameters, i1[:-1], bits[:-1])
+    measured = np.diff(i2)
+    i1_error = 100 * abs(rms(replayed) - rms(i1)) / rms(i1)
+    i2_error = 100 * rms(predicted - measured) / rms(measured)
+    return {"model_i1_rms_v": rms(replayed), "int1_replay_error_pct": i1_error,
+            "int2_change_error_pct": i2_error, "int1_rms_error_pct": max(i1_error, i2_error)}
+
+
 def transfer(density, fraction):
     """The ideal density of a single-bit modulator at a DC input, and the error of the density against it."""
     expected = (1 + fraction) / 2
     return expected, density - expected
 
 
-def simulate(folder, clocks, fraction=INPUT_FRACTION):
+def simulate(folder, clocks, fraction=INPUT_FRACTION, sine=None):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd, fclk, vicm = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VDD", "FCLK", "VICM"))
     table = folder / "modulator.table"
     table.unlink(missing_ok=True)
     path = folder / "modulator.sp"
-    path.write_text(deck(header, netlist, clocks, fclk, vicm, vdd, table, fraction))
+    if sine is not None:
+        amplitude, cycles, record = sine
+        sine = (amplitude, cycles * fclk / record)
+    path.write_text(deck(header, netlist, clocks, fclk, vicm, vdd, table, fraction, sine))
     log = folder / "modulator.log"
     start = monotonic()
     with open(log, "w") as stream:
@@ -198,17 +252,31 @@ def main(argv=None):
     parser.add_argument("--fraction", type=float, default=INPUT_FRACTION)
     parser.add_argument("--clocks", type=int, default=CLOCKS)
     parser.add_argument("--discarded", type=int, default=DISCARDED)
+    parser.add_argument("--sine-amplitude", type=float,
+                        help="a sine input of this peak in fractions of full scale instead of the DC input")
+    parser.add_argument("--sine-cycles", type=int, help="whole sine cycles over the counted clocks")
     parser.add_argument("--check-transfer", action="store_true",
                         help=f"fail when the density is more than {TRANSFER_TOLERANCE} from (1 + fraction) / 2")
     args = parser.parse_args(argv)
     if not -1 < args.fraction < 1:
         parser.error(f"--fraction {args.fraction} is outside full scale")
+    sine = None
+    if args.sine_amplitude is not None:
+        if args.sine_cycles is None or not 0 < args.sine_amplitude < 1:
+            parser.error("a sine needs --sine-cycles and an amplitude inside full scale")
+        sine = (args.sine_amplitude, args.sine_cycles, args.clocks - args.discarded)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        vdd, table, steps, seconds, wall = simulate(folder, args.clocks, args.fraction)
+        vdd, table, steps, seconds, wall = simulate(folder, args.clocks, args.fraction, sine)
         time, waves = read_table(table)
         figures = measure(time, waves, vdd, args.clocks, args.discarded)
-    except (MeasurementError, KeyError) as error:
+        _, stream, i1, i2 = samples(time, waves, vdd, args.clocks, args.discarded)
+        write_samples(folder / "samples.txt", args.discarded, stream, i1, i2)
+        if sine is None:
+            reference = float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])
+            inputs = np.full(len(stream), args.fraction * FULL_SCALE)
+            figures.update(agreement(stream, i1, i2, inputs, reference, capacitors.read().units))
+    except (MeasurementError, KeyError, ValueError, capacitors.NetlistError) as error:
         print(f"modulator bench failed: {error}", file=sys.stderr)
         return 1
     if steps:

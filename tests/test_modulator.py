@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import modulator  # noqa: E402
+from model import loop  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 PERIOD = 1 / 5.12e6
@@ -27,7 +28,8 @@ def waves(pattern, clocks, i1_phase1=0.1, i1_phase2=0.3, current=100e-6):
     bit[position < 0.03] = np.where(pattern[(clock[position < 0.03] - 1) % len(pattern)] > 0, VDD, 0.0)
     i1 = np.where(position < 0.5, i1_phase1, i1_phase2)
     idd = np.full_like(time, current)
-    return time, {"phi1": phi1, "bit": bit, "i1": i1, "idd": idd}
+    i2 = 0.01 * (clock % 3) - 0.01
+    return time, {"phi1": phi1, "bit": bit, "i1": i1, "i2": i2, "idd": idd}
 
 
 def write_table(path, time, columns):
@@ -135,7 +137,7 @@ def fake_ngspice(folder, body):
 def bench_environment(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
     for name, value in (("HEADER", "header.spice"), ("NETLIST", "cells.spice"), ("DIR", str(tmp_path)),
-                        ("VDD", "1.2"), ("FCLK", "5.12e6"), ("VICM", "0.5")):
+                        ("VDD", "1.2"), ("FCLK", "5.12e6"), ("VICM", "0.5"), ("VREFP", "0.8"), ("VREFN", "0.2")):
         monkeypatch.setenv(f"SIGNOFF_{name}", value)
     return tmp_path
 
@@ -248,3 +250,58 @@ def test_marks_repeat_each_clock_from_the_first_edge(bench_environment):
     assert values[-2] == pytest.approx(PERIOD, rel=1e-12)
     assert line.endswith(f"r=0 td={modulator.RAMP}")
     assert f"pulse(0 1.2 {modulator.RAMP} " in text
+
+
+# AGREEMENT WITH THE MODEL
+
+def ideal_record(fraction=0.25, clocks=200):
+    """Bits as 0 or 1, I1 and I2 of the ideal loop at a DC input, with the drawn capacitors."""
+    inputs = np.full(clocks, fraction * 0.6)
+    bits, i1, i2 = loop.run(loop.Parameters(), inputs, seed=1)
+    return (bits + 1) // 2, i1, i2, inputs
+
+
+def test_the_ideal_loop_agrees_with_itself():
+    stream, i1, i2, inputs = ideal_record()
+    found = modulator.agreement(stream, i1, i2, inputs, 0.6, loop.drawn_units())
+    assert found["int1_replay_error_pct"] == pytest.approx(0, abs=1e-9)
+    assert found["int2_change_error_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_a_doubled_change_of_i2_is_a_50_percent_error():
+    stream, i1, i2, inputs = ideal_record()
+    doubled = np.concatenate(([i2[0]], i2[0] + 2 * np.cumsum(np.diff(i2))))
+    found = modulator.agreement(stream, i1, doubled, inputs, 0.6, loop.drawn_units())
+    assert found["int2_change_error_pct"] == pytest.approx(50, rel=1e-9)
+    assert found["int1_rms_error_pct"] == pytest.approx(50, rel=1e-9)
+
+
+def test_an_input_off_by_a_tenth_of_full_scale_shows_in_i1():
+    stream, i1, i2, inputs = ideal_record()
+    found = modulator.agreement(stream, i1, i2, inputs + 0.06, 0.6, loop.drawn_units())
+    drift = i1[0] + np.arange(len(i1)) * 0.15 * 0.06
+    assert found["int1_replay_error_pct"] > 50
+    assert found["model_i1_rms_v"] == pytest.approx(modulator.rms(i1 + drift - i1[0]), rel=1e-9)
+
+
+@pytest.mark.parametrize("i1_scale, i2_scale", [(1.3, 1.1), (1.1, 1.3)])
+def test_the_worse_of_the_two_errors_is_reported(i1_scale, i2_scale):
+    stream, i1, i2, inputs = ideal_record()
+    record_i1 = i1[0] + (i1 - i1[0]) * i1_scale
+    record_i2 = i2[0] + (i2 - i2[0]) * i2_scale
+    found = modulator.agreement(stream, record_i1, record_i2, inputs, 0.6, loop.drawn_units())
+    assert found["int1_rms_error_pct"] == max(found["int1_replay_error_pct"], found["int2_change_error_pct"])
+    larger = "int1_replay_error_pct" if i1_scale > i2_scale else "int2_change_error_pct"
+    assert found["int1_rms_error_pct"] == found[larger]
+
+
+def test_swapped_bits_are_far_from_the_model():
+    stream, i1, i2, inputs = ideal_record()
+    found = modulator.agreement(1 - stream, i1, i2, inputs, 0.6, loop.drawn_units())
+    assert found["int1_rms_error_pct"] > 100
+
+
+def test_a_flat_record_cannot_be_compared():
+    stream, i1, i2, inputs = ideal_record()
+    with pytest.raises(modulator.MeasurementError):
+        modulator.agreement(stream, i1, np.zeros_like(i2), inputs, 0.6, loop.drawn_units())
