@@ -5,16 +5,18 @@ first integrator settling against the same circuit clocked eight times slower
 * TIMING
 * The deck runs twice, first at the clock rate and then with the measured clocks eight times slower
 * and 7 ns later, so that the two runs share no time point. Both runs take the same warm-up and
-* neutral clocks before the measured steps. The warm-up runs 16 clocks at four times the clock rate.
+* neutral clocks before the measured steps. The warm-up runs 32 clocks at four times the clock rate.
 * It settles the common mode from its start and the summing nodes, which reach VREFN only through
 * Cs1, by 13% a clock. Eight were too few at ff, 1.08 V and 125 C, where the start of the control
-* net is 0.13 V off and the summing nodes were still 32 mV low. The slow run ends after its second step, the last one that error_pct uses.
+* net is 0.13 V off and the summing nodes were still 32 mV low. Sixteen became too few there when
+* the CMFB-controlled sources went to L of 1 um and quadrupled the load on the control net.
+* The slow run ends after its second step, the last one that error_pct uses.
 .param period = {1/fclk}
 .param ratio = 1
 .param shift = 0
 .param clocks = 9
 .param lead = 0.1u
-.param warm = 16
+.param warm = 32
 .param neutral = 2
 .param preset = 0.14
 .param start = {lead + warm * period / 4}

@@ -20,7 +20,7 @@ xmpd pcascode pcascode vdd vdd sg13_lv_pmos w=0.4u l=1u as=0.136p ad=0.136p ps=1
 * CMFB refers to it, so mirror errors of the sinks and of the tail do not move the output common mode.
 xmri replica_input_source bias vdd vdd sg13_lv_pmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; one tail finger, half the tail over 18
 xmric replica_fold pcascode replica_input_source vdd sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmrs replica_gate_source replica_gate vdd vdd sg13_lv_pmos w=2.22u l=0.5u as=0.7548p ad=0.7548p ps=5.12u pd=5.12u ; source over 18
+xmrs replica_gate_source replica_gate vdd vdd sg13_lv_pmos w=4.44u l=1u as=1.5096p ad=1.5096p ps=9.56u pd=9.56u ; source over 18
 xmrsc replica_gate pcascode replica_gate_source vdd sg13_lv_pmos w=2.67u l=0.5u as=0.9078p ad=0.9078p ps=6.02u pd=6.02u
 xmrn replica_gate ncascode_top replica_fold vss sg13_lv_nmos w=1.5u l=1u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; cascode over 18
 xmrk replica_fold nbias vss vss sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; sink over 18
@@ -36,12 +36,12 @@ xminn foldp inn tail vdd sg13_lv_pmos w=108u l=0.5u ng=9 as=22.32p ad=22.32p ps=
 * FOLDED CASCODE
 * One nMOS cascode under each output, its gate driven by a booster. Two stacked nMOS cascodes need
 * about 0.45 V at 125 C, more than the 0.36 V left at the low end of the swing.
-xmsp ptopp cmfb vdd vdd sg13_lv_pmos w=40u l=0.5u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u ; whole branch under common-mode control
+xmsp ptopp cmfb vdd vdd sg13_lv_pmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u ; L of 1 um at the W/L of 0.5 um, a quarter of the flicker noise
 xmcpp outp pcascode ptopp vdd sg13_lv_pmos w=48u l=0.5u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
 xmcnp outp boost_gate_p foldp vss sg13_lv_nmos w=27u l=1u ng=18 as=5.58p ad=5.13p ps=37.44u pd=33.84u ; narrow, so its gate stays inside the booster range at fast_hot
 xmskp foldp nbias vss vss sg13_lv_nmos w=108u l=2u ng=18 as=22.32p ad=20.52p ps=127.44u pd=114.84u ; L of 2 um for output resistance at 0.1 V drain
 
-xmsn ptopn cmfb vdd vdd sg13_lv_pmos w=40u l=0.5u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u
+xmsn ptopn cmfb vdd vdd sg13_lv_pmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 xmcpn outn pcascode ptopn vdd sg13_lv_pmos w=48u l=0.5u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
 xmcnn outn boost_gate_n foldn vss sg13_lv_nmos w=27u l=1u ng=18 as=5.58p ad=5.13p ps=37.44u pd=33.84u
 xmskn foldn nbias vss vss sg13_lv_nmos w=108u l=2u ng=18 as=22.32p ad=20.52p ps=127.44u pd=114.84u

@@ -29,9 +29,8 @@ CAPACITOR_MATCHING = 0.01
 def gain_table(transfer):
     """The OTA's incremental gain against its differential output, over the part where the output rises."""
     output, gain = np.asarray(transfer.output), np.asarray(transfer.gain)
-    rising = np.concatenate(([True], np.diff(output) > 0)) & (gain > 0)
-    output, gain = output[rising], gain[rising]
-    keep = np.concatenate(([True], np.diff(output) > 0))
+    highest_before = np.maximum.accumulate(np.concatenate(([-np.inf], output[:-1])))
+    keep = (output > highest_before) & (gain > 0)
     return loop.GainTable(output[keep], gain[keep])
 
 

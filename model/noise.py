@@ -277,6 +277,10 @@ eocm_sense ocm_sense 0 value={{(v(outp) + v(outn))/2}}
 ecmfb_servo cmfb_servo hold_level ocm_sense ocm_target 0
 rcmfb_hold cmfb_servo cmfb 1e8 noisy=0
 
+* With the default 100 iterations the hold's operating point at typical failed its direct solve and
+* every stepping method, and the transient fallback left the outputs 90 mV apart.
+.options itl1=500
+
 .control
 * The clocked transient starts from uic, so no operating point comes before the hold's.
 save outp outn cmfb xintegrator.ota_inn xintegrator.ota_inp
