@@ -183,8 +183,9 @@ op
 {"".join(checks)}
 * SWEEPS FROM ZERO OUTWARDS
 * The sweeps are solved to reltol 1e-6, since the gain comes from output differences of a few
-* tenths of a millivolt near zero.
-option reltol=1e-6 vntol=1e-9
+* tenths of a millivolt near zero. With the default iteration limits 90 points of the slow_cold
+* sweep fell back to a transient, which took 15 minutes and moved the clipped outputs by 28 mV.
+option reltol=1e-6 vntol=1e-9 itl1=500 itl2=500
 dc vsweep 0 {SWEEP_END} {SWEEP_STEP}
 wrdata transfer_positive.table {columns}
 dc vsweep 0 -{SWEEP_END} -{SWEEP_STEP}
@@ -247,6 +248,9 @@ def ota_transfer(folder, header, netlist):
     """DC transfer of the OTA at the OTA1 and OTA2 bias, cmfb held at the level of a clocked run."""
     log = run(folder, "ota_transfer", transfer_deck(header, netlist))
     check_measures(log)
+    # Only the clocked transient may start from the transient fallback, since cmfb has no DC path there.
+    if log.count("Transient op started") > 1:
+        raise SimulationError("an operating point of the hold or of the sweep fell back to a transient")
     values(log, ["output_cm1", "output_cm2"])
     difference, ota1, ota2 = read_transfers(folder)
     return OtaTransfers(ota1=transfer(difference, ota1), ota2=transfer(difference, ota2))
