@@ -18,7 +18,7 @@ and their flicker noise falls to a quarter. The replica source `xmrs` followed a
 We left the input pair at L of 0.5 um, because a longer pair loads the summing nodes and the fold
 nodes, where the phase margin has 5.5 degrees to spare.
 
-With the fix the `model` bench gives 80.1 dB at typical and 78.3 dB at fast_hot (below). The
+With the fix the `model` bench gave 80.1 dB at typical and 78.3 dB at fast_hot. A later fix of the OTA transfer sweep's iteration limits moved these to 80.4 dB and 78.7 dB (datasheet). The
 control net now carries four times the gate load, so the common mode settles more slowly after
 start-up. At ff, 1.08 V and 125 C the settling bench's warm-up of 16 fast clocks then left the
 summing nodes 44 mV off VREFN, and it now runs 32.
