@@ -91,8 +91,11 @@ cbit bit 0 20f ; next stage input, estimate
 
 * Trapezoidal integration takes a third fewer time points than gear for the same bits and I1.
 * The shunts give floating nets a DC path.
+* The run starts from every node at zero, as the supply does, with no operating point. Under
+* mismatch at slow_cold two samples found no operating point at zero supply, and the transient
+* fallback ended in NaN at the first time point.
 .options method=trap reltol=1e-3 abstol=1e-10 klu rshunt=1e12
-.tran 2n {stop}
+.tran 2n {stop} uic
 .save v(xdut.phi1) v(bit) v(xdut.i1p) v(xdut.i1n) v(xdut.i2p) v(xdut.i2n) i(vsupply)
 
 .control

@@ -10,8 +10,9 @@ steady over temperature and supply. The OTA's nMOS cascodes are gain-boosted, so
 gain with its outputs at the swing at 125 C.
 
 Every block is transistors in hand-written SPICE on the kit's devices. The first OTA with its CMFB
-is drawn by a klayout.db script, and every bench simulates its extracted netlist. The Python model
-of the loop is not built yet and stands in `signoff/pending`.
+is drawn by a klayout.db script, and every bench simulates its extracted netlist. A Python model of
+the loop (`model/`), whose parameters are simulated at each corner in the same run, gives the peak
+SNDR and is checked against the transistor modulator.
 
 ## Block diagram
 
@@ -33,7 +34,7 @@ in the datasheet (`doc/datasheet.md`), and the plan's review in `doc/design_revi
 ## Results
 
 Each figure below is the worst over the three corners (typical, slow_cold at ss, 1.08 V and
--40 C, fast_hot at ff, 1.32 V and 125 C), from the CI run of commit 69fcd7b (`.ci/run` on a fresh
+-40 C, fast_hot at ff, 1.32 V and 125 C), from the CI run of commit RUN_COMMIT (`.ci/run` on a fresh
 clone). In `signoff/chudsm.toml` the first OTA is its extracted layout (capacitance only, parallel
 fingers merged) in every bench, for OTA1 and OTA2 alike, and the other blocks are schematics with
 estimated wire loads. The datasheet has the figures at each corner.
@@ -44,36 +45,41 @@ estimated wire loads. The datasheet has the figures at each corner.
 | density | 0.605 to 0.645 | 0.625 | `modulator` |
 | density_mismatch (5 samples at each corner) | 0.605 to 0.645 | 0.625 to 0.63 | `modulator` |
 | supply_current at typical | ≤ 400 uA | 315 uA | `modulator` |
-| ota_gain | ≥ 50 dB | 63.8 dB | `ota_ac` |
-| int1_settling | ≤ 0.1% | 0.0012% | `int1_settle` |
+| ota_gain | ≥ 50 dB | 64.3 dB | `ota_ac` |
+| int1_settling | ≤ 0.1% | 0.0078% | `int1_settle` |
 | ota_loop_pm (both OTAs, both phases) | ≥ 60 deg | 65.5 deg | `ota_loop` |
-| cmfb_loop_pm (both OTAs, both phases) | ≥ 45 deg | 71.0 deg | `ota_loop` |
+| cmfb_loop_pm (both OTAs, both phases) | ≥ 45 deg | 74.8 deg | `ota_loop` |
 | gm_drift | ≤ 15% | 4.3% | `gm_drift` |
 | bias_startup | ≤ 1% | 0.0002% | `startup` |
 | comparator_resolve | ≤ 20 ns | 1.13 ns | `comparator` |
-| model_agreement | ≤ 10% | not built | `modulator` |
-| sndr | ≥ 78 dB | not built | |
-| sndr_stretch | ≥ 84 dB, stretch | not built | |
+| model_agreement | ≤ 10% | AGREEMENT_WORST | `modulator` |
+| sndr (model) | ≥ 78 dB | 78.7 dB at fast_hot (80.4 dB typical, 81.6 dB slow_cold) | `model` |
+| sndr_stretch (model) | ≥ 84 dB, stretch | 78.7 dB, missed at every corner | `model` |
+
+The peak SNDR comes from the loop model with its parameters simulated at each corner (datasheet,
+sections Model and Noise budget). A 4096-clock sine run of the transistor modulator at typical
+shows a third harmonic of -76 dBc at -6 dBFS that the model lacks (note on the sine run), and it
+stands in `signoff/pending` with the missed stretch.
 
 The drawn OTA alone (`signoff/ota.toml`, its extracted netlist with the bias pin fed at 7.5 uA) has
 zero DRC errors in the kit's deck, matches its schematic in LVS, and gives 60.0 dB of DC gain at
-fast_hot (70.9 dB at typical, 70.3 dB at slow_cold). It is 96.8 um by 199.9 um (19,355 um²).
+fast_hot (72.2 dB at typical and at slow_cold). It is 96.8 um by 202.4 um (19,598 um²).
 
 The project's own rows, which the specification does not lock:
 
 | Row | Limit | Worst | Bench |
 |---|---|---|---|
-| ota_gain_swing (outputs at 0.14 V a side) | ≥ 50 dB | 56.4 dB | `ota_ac` |
+| ota_gain_swing (outputs at 0.14 V a side) | ≥ 50 dB | 56.3 dB | `ota_ac` |
 | startup_injection | ≤ 1% | 0.0004% | `startup` |
 | clock_clear_gap | ≥ 0.3 ns | 0.60 ns | `clock_gen` |
 | clock_edges | ≤ 1.5 ns | 1.20 ns | `clock_gen` |
 | int1_charge_linearity | ≤ 0.1% | 0.023% | `int1_settle` |
 | stage2_summing_common_mode | ≤ 0.05 V | 0.013 V | `step` |
-| int1_settle_null (typical) | ≤ 0.01% | 0.00008% | `int1_settle_null` |
-| int1_charge_linearity_slow_cold_high (ss, 1.32 V, -40 C) | ≤ 0.1% | 0.029% | `int1_settle` |
+| int1_settle_null (typical) | ≤ 0.01% | 0.00003% | `int1_settle_null` |
+| int1_charge_linearity_slow_cold_high (ss, 1.32 V, -40 C) | ≤ 0.1% | 0.025% | `int1_settle` |
 | int1_settling_fast_hot_low (ff, 1.08 V, 125 C) | ≤ 0.1% | 0.0004% | `int1_settle` |
 | ota_loop_pm_fast_cold_high (ff, 1.32 V, -40 C) | ≥ 60 deg | 64.3 deg | `ota_loop` |
-| cmfb_loop_pm_fast_cold_high (ff, 1.32 V, -40 C) | ≥ 45 deg | 70.7 deg | `ota_loop` |
+| cmfb_loop_pm_fast_cold_high (ff, 1.32 V, -40 C) | ≥ 45 deg | 75.4 deg | `ota_loop` |
 | layout rules of our own script (LU.b, wide-line spaces, port labels) | 0 | 0 | `layout_rules` (OTA layout) |
 
 The last four rows before the layout rules keep cases of the crossing run (`make crossings`, note
@@ -92,8 +98,8 @@ with the packages in `requirements.txt` first.
 
 | Command | What it does |
 |---|---|
-| `make modulator` | draws and extracts the first OTA, then runs the whole modulator once at typical (nominal devices) and prints density, supply current and I1. It ends with status 0 when the run completes and non-zero when a simulation fails |
-| `make test` | runs the tests of our own measurements, the layout rule script and the netlist merge (`pytest`) |
+| `make modulator` | draws and extracts the first OTA, then runs the whole modulator once at typical (nominal devices) and prints density, supply current, I1 and its agreement with the model. It ends with status 0 when the run completes and non-zero when a simulation fails |
+| `make test` | runs the tests of our own measurements, the model, the layout rule script and the netlist merge (`pytest`) |
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
 KLayout with its Python module, Magic and Netgen (for signoff's LVS and extraction), GNU make,
@@ -110,6 +116,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `make layout-plot` | draws `doc/ota_layout.png` |
 | `make transfer` | the DC transfer at seven inputs, at typical and slow_cold (note on the DC transfer) |
 | `make crossings` | each block's shortest bench at the six crossings of the specification's ranges (note on the crossings) |
+| `make model` | the loop model at the three corners, with its block simulations (`build/model`) |
+| `make sine` | the transistor modulator with a -6 dBFS sine for 4196 clocks at typical, about two and a half hours, and its spectrum against the model's (`doc/spectrum.png`, note on the sine run) |
+| `make gm` | the input-pair gm over temperature and supply at the three corners |
+| `make plots` | redraws the datasheet's plots from the runs of `make model`, `make transfer` and `make gm` |
 | `make timing` | a 24-clock run for the run cost |
 | `make switches` | switch on-resistance at slow_cold, not a row |
 | `make step` | peaks of I1 and I2 and the second stage's summing common mode after an input step, at typical |
@@ -130,8 +140,9 @@ figure equal to the run of 69fcd7b that the results quote (the run-cost note has
 |---|---|
 | `circuits/` | one leaf block a file, then the integrators and the top level |
 | `benches/` | ngspice decks, and the modulator command bench |
+| `model/` | the loop model, the block simulations that give its parameters, and the `model` command bench |
 | `layout/` | the klayout.db script of the OTA, its plot, our own rule script and the netlist merge |
 | `signoff/` | the two configurations, the copied locked limits and the list of open items |
 | `crossings/` | the configuration of the crossing corners |
-| `tests/` | tests of the modulator measurement, the rule script and the netlist merge, with `cases/` and planted `faults/` |
-| `doc/` | datasheet, design review, run cost, switch results, DC transfer, crossings, layout plot and one note for each design failure |
+| `tests/` | tests of the modulator measurement, the model and its block simulations, the rule script and the netlist merge, with `cases/` and planted `faults/` |
+| `doc/` | datasheet, design review, run cost, switch results, DC transfer, crossings, sine run, plots with their scripts, and one note for each design failure |

@@ -84,3 +84,5 @@ These figures are from `signoff sim crossings/chudsm_crossings.toml int1_settle 
 ## Run
 
 `make crossings`, which is `signoff sim crossings/chudsm_crossings.toml startup gm_drift ota_ac ota_loop int1_settle comparator clock_gen step modulator --corner slow_hot_low,fast_hot_low,fast_cold_high,slow_cold_high,slow_cold_fast_passives,fast_hot_slow_passives --samples 0 -j 4 --out build/crossings`, run once on commit 7e44875. The circuits are unchanged up to f2cf6c4, and the benches differ there only in comments. The 54 runs took 35 minutes on a machine shared with other work, and each modulator run took 8 to 13 minutes. The command ended with status 1, because rows were missed or gave no value.
+
+The OTA changed after this run: its CMFB-controlled sources went from L of 0.5 um to 1 um (note on the SNDR at fast_hot). We did not repeat the whole crossing run after that change. The four rows that keep crossings in `signoff/chudsm.toml` ran in CI on the changed OTA, and the settling bench's warm-up was lengthened for one of them (ff, 1.08 V, 125 C).

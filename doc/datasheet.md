@@ -2,7 +2,7 @@
 
 chudsm is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator on IHP SG13G2 1.2 V devices. It converts a 20 kHz band at an oversampling ratio of 128 from a 5.12 MHz clock and delivers one bit a clock. Full scale is ±0.6 V differential, set by the references VREFP = 0.8 V and VREFN = 0.2 V that the chip supplies. Both integrators use a pMOS-input folded-cascode OTA with a switched-capacitor CMFB, biased by a self-biased constant-gm reference with a start-up circuit, so that the input-pair gm and with it the settling stay steady from -40 to 125 C and from 1.08 to 1.32 V.
 
-Every block is transistors on the kit's devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd). The first OTA with its CMFB is drawn, and every bench simulates its extracted netlist (capacitance only) for both OTAs. The other blocks are schematics with junction areas and estimated wire loads. The Python model that gives the SNDR is not built yet.
+Every block is transistors on the kit's devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd). The first OTA with its CMFB is drawn, and every bench simulates its extracted netlist (capacitance only) for both OTAs. The other blocks are schematics with junction areas and estimated wire loads. Peak SNDR comes from a Python model of the loop whose parameters are simulated at each corner in the same run.
 
 ## Ports
 
@@ -16,8 +16,6 @@ Every block is transistors on the kit's devices (sg13_lv_nmos, sg13_lv_pmos, cap
 | vrefn | input | 0.2 V | lower reference and the level of the OTA summing nodes |
 | bit | output | CMOS | modulator output, valid from about 1 ns after φ1 rises until the next rising φ1 |
 
-The references each need about 10 Ω and 1 nF of decoupling, as in the benches. The input source may have up to 1 kΩ a side.
-
 ## Operating conditions
 
 | Condition | Range |
@@ -27,6 +25,7 @@ The references each need about 10 Ω and 1 nF of decoupling, as in the benches. 
 | Process | ss to ff (the kit's corners, with resistor and capacitor corners to match) |
 | Clock | 5.12 MHz |
 | Input common mode | 0.5 V |
+| Input | ±0.6 V differential full scale, peak SNDR near -2.5 dBFS |
 
 ## Loop
 
@@ -42,7 +41,7 @@ These changes from the published form were made for the 1.2 V devices:
 
 - The states are scaled to I1 = 0.15·x1 and I2 = 0.075·x2. At 1.08 V, and at 125 C where the constant-gm bias raises every Vdsat, a folded cascode swings only about ±0.2 V a side, and the unscaled states would need more. The bit stream does not change, because only the sign of I2 is used.
 - The second stage has its own DAC capacitor Cd2, because the DAC gain into I2 (0.15) differs from the gain of I1 into I2 (0.5) once the states are scaled.
-- Cd2 samples I1 in phase 1 along with Cs2, so its plates are driven at a 0.5 V common mode in both phases. This ties the second stage's summing nodes to VREFN. With a reset of Cd2 by shorting its plates they drifted by 0.16 V (see the note on the second integrator's summing nodes).
+- Cd2 samples I1 in phase 1 along with Cs2, so its plates are driven at a 0.5 V common mode in both phases. This ties the second stage's summing nodes to VREFN. With a reset of Cd2 by shorting its plates they drifted by 0.16 V (note on the second integrator's summing nodes).
 - The OTA summing nodes sit at VREFN and the outputs at 0.5 V, so that every switch conducts at 1.08 V and -40 C without clock boosting. The input pairs are therefore pMOS.
 
 ## Timing
@@ -54,64 +53,165 @@ The clock generator makes two non-overlapping phases of about 95 ns from clk, ea
 | φ1 | Cs1 samples the input | Cs2 and Cd2 sample I1 | strobed as φ1 rises, the SR latch holds the bit |
 | φ2 | Cs1 takes VREFP or VREFN by the bit and moves its charge into Ci1 | Cs2 plates shorted, Cd2 to VREFP or VREFN by the bit, charge into Ci2 | precharged |
 
-The gap between the phases is 2.3 to 3.7 ns, and each delayed phase ends 1.2 to 2.2 ns after its own phase (`clock_gen` bench, from fast_hot to slow_cold).
+The gap between the phases is 2.3 to 3.7 ns, and each delayed phase ends 1.2 to 2.2 ns after its own phase (`clock_gen` bench, from fast_hot to slow_cold). The bit of clock n is decided from I2 at the rising edge of φ1 and steers both DACs in the φ2 of the same clock.
 
 ## Blocks
 
 | Cell | Content | Current |
 |---|---|---|
 | `cgm_bias` | beta-multiplier with its rppd resistor in the source of a 4:1 pMOS pair, cascoded mirrors, a start-up device that conducts only while the core carries no current, outputs of 7.5 uA for OTA1 and 2.5 uA for OTA2 | 7.7 uA at its OTA1 output (`startup` bench) |
-| `ota` | pMOS-input folded cascode whose nMOS cascodes are gain-boosted, switched-capacitor CMFB referred to a replica of one output branch | tail of 90 uA in OTA1 and 30 uA in OTA2, by design |
+| `ota` | pMOS-input folded cascode whose nMOS cascodes are gain-boosted, switched-capacitor CMFB referred to a replica of one output branch, CMFB-controlled pMOS sources of L = 1 um for low flicker noise | tail of 90 uA in OTA1 and 30 uA in OTA2, by design |
 | `comparator` | StrongARM with nMOS inputs of L = 0.5 um, two buffer inverters and a NAND SR latch | 0.63 uA (`comparator` bench) |
 | `clock_gen` | cross-coupled NAND generator with release senses on the delayed phases, poly RC delays, drivers for 0.5 pF | 13.1 uA (`clock_gen` bench, estimated loads) |
 | `dac_drive` | NAND gates of the bit and φ2d that steer the reference switches of both integrators | 2.0 uA (`comparator` bench) |
 
-Currents are at typical. The whole modulator draws 283 uA at typical (`modulator` bench).
+Currents are at typical. The integrators (`integrator1`, `integrator2`) and the top level (`chudsm`) are non-leaf files that the benches include. The switch sizes and their on-resistance over the corners are in the switch note.
 
-The integrators (`integrator1`, `integrator2`) and the top level (`chudsm`) are non-leaf files that the benches include. The switch sizes and their on-resistance over the corners are in the switch note.
+## Model
 
-## Layout
+The model (`model/`) is the loop written as the charge equations of the two delaying integrators, in numpy. At clock n the comparator decides d[n] = ±1 from I2[n], its offset and its hysteresis. In φ2, I1[n+1] = p1·I1[n] + g1·x (1 + k2·x + k3·x²) with x = u[n] - 0.6 V·d[n], less the part that the first integrator has not settled, and I2[n+1] = p2·I2[n] + g2·(I1[n] - (b2/c2)·0.6 V·d[n]). The leak p and gain g follow from the OTA's DC gain at its present output level, and both outputs are clipped at the OTA's clip level. The `model` bench simulates at the corner, through the kit's models and the netlists of the sign-off:
 
-The first OTA with its CMFB is drawn by `layout/ota.py` with the kit's PCells and takes 96.8 um by 199.9 um (19,355 um²). The input pair is one row of 18 fingers in ABBA order, the sinks and nMOS cascodes are folded into two rows with the sides exchanged, the pMOS sources, cascodes and tail are interdigitated, every array has dummies at its ends, and the CMFB capacitors, switches and boosters are mirrored between the outputs. Every row has a substrate or well tie strip. The CMFB summing nets are shielded by vss straps, because unequal coupling to the reference plates moved the output common mode by 20 mV in the first extraction (`ota_open_loop`, extracted, note on the drawn OTA's common mode).
+| Parameter | Source |
+|---|---|
+| a1, c2 = (Cs2 + Cd2) / Ci2, b2 = Cd2 / Ci2 | unit counts read from `circuits/integrator1.sp` and `circuits/integrator2.sp` |
+| unit capacitance (kT/C) | the two cap_cmim units, `.ac` at the corner |
+| DC gain against output level, clip level | OTA DC transfer at the OTA1 and OTA2 bias, CMFB held, clip where the incremental gain falls to 10 |
+| slew rate, linear time constant, settling window | first integrator on the real clock generator, ±0.6 V and ±0.3 V steps a side from I1 = 0, against the same steps clocked 8 times slower |
+| charge nonlinearity k2, k3 | cubic fit of the slow run's I1 change against the step, every step from the same I1, so that no finite-gain leak enters |
+| comparator offset and hysteresis | eight comparators under the kit's mismatch models at the corner, seed 1, each with its own input and `dac_drive`; the model takes the copy of largest offset |
+| capacitor mismatch | each unit drawn with a relative sigma of 1% over the square root of its area in um², the kit's cap_cmim mismatch model (IHP SG13G2 open PDK, ngspice model library, MIM capacitor mismatch section): 0.078% for the 250 fF unit, 0.196% for the 40 fF unit |
+| noise | kT/C of Cs1 in φ1, and `.noise` of the first integrator held in φ2 (noise budget below) |
 
-![OTA layout](ota_layout.png)
+The bench sweeps a coherent sine (37 cycles in 2^16 clocks, 2.89 kHz) from -12 to -1 dBFS with seed 1, computes the SNDR in 20 kHz with a Blackman window, and prints the peak.
+
+![SNDR against input amplitude](sndr_amplitude.png)
+
+The plot is from the run of `make model` on commit 8570a4e (model, extracted OTA), drawn by `doc/plot_results.py`.
 
 ## Results
 
-Every figure is from the CI run of commit 69fcd7b, with the first OTA extracted and the other blocks as schematics. slow_cold is ss, 1.08 V and -40 C, and fast_hot is ff, 1.32 V and 125 C.
+### Peak SNDR
+
+From the `model` bench in the CI run of commit RUN_COMMIT, with the block simulations on the extracted OTA.
+
+| Figure | Limit | slow_cold | typical | fast_hot |
+|---|---|---|---|---|
+| peak SNDR in 20 kHz (dB) | ≥ 78 | 81.6 | 80.4 | 78.7 |
+| amplitude of the peak (dBFS) | | -2.5 | -2.5 | -2.5 |
+| peak I1 and I2 at the peak (V, differential) | | 0.28, 0.28 | 0.28, 0.28 | 0.28, 0.28 |
+| stretch, peak SNDR (dB) | ≥ 84, printed only | 81.6 | 80.4 | 78.7 |
+| OTA1 and OTA2 DC gain in the model (dB) | | 73.3, 76.2 | 72.1, 73.3 | 64.3, 56.3 |
+| OTA1 clip level (V, differential) | | 0.82 | 0.76 | 0.65 |
+| first-integrator slew rate (V/us) and time constant (ns) | | 26.6, 9.2 | 42.4, 8.2 | 73.8, 7.1 |
+| comparator offset, largest of 8 and sigma (mV) | | 4.0, 2.0 | 4.8, 2.4 | -6.5, 4.0 |
+| comparator hysteresis, bound (mV) | | 0.012 | 0.012 | 0.016 |
+
+The stretch of 84 dB is missed at every corner (noise budget below). The comparator's hysteresis is below the simulator's repeatability, so the figure is the bound of the search and not a measurement.
+
+### Figure of merit
+
+FOM = SNDR + 10·log10(bandwidth / power), with the model's peak SNDR and the modulator's supply current from the `modulator` bench of the same CI run (transistors, extracted OTA, clock generator and bias included).
+
+| Figure | slow_cold | typical | fast_hot |
+|---|---|---|---|
+| supply current (uA) | SLOW_IDD | TYP_IDD | FAST_IDD |
+| power (uW) | SLOW_POWER | TYP_POWER | FAST_POWER |
+| FOM (dB) | SLOW_FOM | TYP_FOM | FAST_FOM |
+
+### Transistors
+
+Every figure is from the CI run of commit RUN_COMMIT, with the first OTA extracted and the other blocks as schematics. slow_cold is ss, 1.08 V and -40 C, and fast_hot is ff, 1.32 V and 125 C.
 
 | Figure | Bench | Limit | slow_cold | typical | fast_hot |
 |---|---|---|---|---|---|
-| OTA DC gain (dB) | `ota_ac` | ≥ 50 | 71.5 | 70.8 | 63.8 |
-| OTA gain at ±0.14 V a side (dB) | `ota_ac` | ≥ 50 | 70.7 | 70.0 | 56.4 |
-| drawn OTA alone, bias pin at 7.5 uA (dB) | `ota_open_loop` | ≥ 50 | 70.3 | 70.9 | 60.0 |
-| first-integrator settling error (%) | `int1_settle` | ≤ 0.1 | 0.0012 | 0.0002 | 0.0007 |
-| first-integrator charge nonlinearity (%) | `int1_settle` | ≤ 0.1 | 0.0041 | 0.013 | 0.023 |
-| settling bench null run (%) | `int1_settle_null` | ≤ 0.01 | | 0.00008 | |
-| differential phase margin, worst OTA and phase (deg) | `ota_loop` | ≥ 60 | 66.8 | 65.8 | 65.5 |
-| common-mode phase margin, worst OTA and phase (deg) | `ota_loop` | ≥ 45 | 72.3 | 71.0 | 72.4 |
+| OTA DC gain (dB) | `ota_ac` | ≥ 50 | 73.3 | 72.1 | 64.3 |
+| OTA gain at ±0.14 V a side (dB) | `ota_ac` | ≥ 50 | 72.6 | 71.4 | 56.3 |
+| OTA output common mode with the CMFB held (V) | `ota_ac` | 0.49 to 0.51 | 0.493 | 0.492 | 0.497 |
+| drawn OTA alone, bias pin at 7.5 uA (dB) | `ota_open_loop` | ≥ 50 | 72.2 | 72.2 | 60.3 |
+| first-integrator settling error (%) | `int1_settle` | ≤ 0.1 | 0.0078 | 0.00017 | 0.0013 |
+| first-integrator charge nonlinearity (%) | `int1_settle` | ≤ 0.1 | 0.0081 | 0.013 | 0.023 |
+| settling bench null run (%) | `int1_settle_null` | ≤ 0.01 | | 0.00003 | |
+| differential phase margin, worst OTA and phase (deg) | `ota_loop` | ≥ 60 | 66.7 | 65.8 | 65.5 |
+| common-mode phase margin, worst OTA and phase (deg) | `ota_loop` | ≥ 45 | 75.7 | 74.8 | 76.7 |
 | input-pair gm drift over temperature and supply (%) | `gm_drift` | ≤ 15 | 2.9 | 3.2 | 4.3 |
 | bias error 5 us after 1.08 V (%) | `startup` | ≤ 1 | 0.00004 | 0 | 0.0002 |
 | start-up current against the core (%) | `startup` | ≤ 1 | 0.0000 | 0.0000 | 0.0004 |
 | comparator resolve time for 1 mV (ns) | `comparator` | ≤ 20 | 1.13 | 0.65 | 0.47 |
 | clock clear gap (ns) | `clock_gen` | ≥ 0.3 | 0.82 | 0.63 | 0.60 |
 | clock edges into 0.5 pF (ns) | `clock_gen` | ≤ 1.5 | 1.20 | 0.82 | 0.77 |
-| second-stage summing common mode off VREFN (V) | `step` | ≤ 0.05 | 0.0097 | 0.013 | 0.011 |
-| peak I1 after a step to 0.7 of full scale (V, differential) | `step` | | 0.25 | 0.25 | 0.22 |
-| peak I2 after a step to 0.7 of full scale (V, differential) | `step` | | 0.20 | 0.20 | 0.14 |
+| second-stage summing common mode off VREFN (V) | `step` | ≤ 0.05 | 0.0095 | 0.013 | 0.012 |
+| peak I1 after a step to 0.7 of full scale (V, differential) | `step` | | 0.26 | 0.23 | 0.25 |
+| peak I2 after a step to 0.7 of full scale (V, differential) | `step` | | 0.21 | 0.13 | 0.20 |
 
-The same run kept four cases of the crossings as rows: charge nonlinearity 0.029% at ss, 1.32 V and -40 C, settling error 0.0004% at ff, 1.08 V and 125 C, and phase margins of 64.3 deg differential and 70.7 deg common mode at ff, 1.32 V and -40 C. The other crossings are in the note on the crossings (schematic, before the mends).
+The same run kept four cases of the crossings as rows: charge nonlinearity 0.025% at ss, 1.32 V and -40 C, settling error 0.0004% at ff, 1.08 V and 125 C, and phase margins of 64.3 deg differential and 75.4 deg common mode at ff, 1.32 V and -40 C. The other crossings are in the note on the crossings.
 
 The whole modulator at 0.25 of full scale (`modulator` bench, 240 clocks, the first 40 discarded):
 
-| Figure | Limit | slow_cold | typical | fast_hot |
-|---|---|---|---|---|
-| bit density, nominal | 0.605 to 0.645 | 0.625 | 0.625 | 0.625 |
-| bit density, 5 mismatch samples | 0.605 to 0.645 | 0.625 | 0.625 to 0.63 | 0.625 to 0.63 |
-| supply current (uA), nominal | ≤ 400 at typical | 218 | 315 | 521 |
-| supply current (uA), 5 mismatch samples | | 203 to 243 | 300 to 343 | 506 to 553 |
-| RMS of I1 at the end of φ1 (mV, differential), nominal | | 76.2 | 75.2 | 76.2 |
+MODULATOR_TABLE
 
-These are the 18 runs of the CI run, with the offsets untrimmed. The specification bounds the supply current at typical only. At fast_hot it is 521 uA, because the constant-gm bias raises every current there to hold the input-pair gm. The DC transfer from -0.7 to +0.7 of full scale is in the note on the DC transfer.
+### Model against transistors
 
-The ideal density is 0.625. Peak SNDR, the figure of the specification that the model gives, is not computed yet.
+The `modulator` bench replays its own bit stream from clock 40 through the model's first-integrator equation, started from the transistor I1 there, and compares the RMS of I1 over the 200 counted clocks. It also predicts each clock's change of I2 from the recorded I1 and bit and takes the RMS of the prediction error against the RMS of the change. Only the netlist's capacitors and the run's own input and references enter. The row takes the worse of the two.
+
+AGREEMENT_TABLE
+
+## Noise budget
+
+These figures are estimates from `.noise`. ngspice has no periodic noise analysis and its devices are silent in transient, so the first integrator's noise comes from `.noise` of the integrator held in φ2 at the corner: switches on, the bit fixed, the CMFB held at the level of a clocked run, and a noiseless 10 GΩ DC path across each Ci1. The noise is read as the differential voltage across Ci1, the charge that the integrator keeps each clock, and referred to the input by the low-frequency gain Cs1/Ci1. Currents into the summing nodes are referred as the clocked integrator refers them (i/(fclk·Cs1) in place of i/(2πf·Cs1)). The output voltage of the held network overstates the noise about 50 times in band, because the OTA's noise reaches the outputs with a gain of 1 + Cs1/Ci1 but reaches the kept charge only through Cs1 and the summing-node parasitics.
+
+- Noise above 20 kHz is sampled and aliased evenly over the Nyquist band, so 1/128 of it falls in band.
+- Noise in the band is the white floor with a flicker line fitted from 5 to 200 kHz, integrated from 78 Hz (one bin of 2^16 clocks) to 20 kHz. Below about 1 kHz the held network integrates summing-node leakage that a clocked summing node never sees, which the direct integral prints for comparison.
+- The sampling kT/C of φ1 is 2kT/Cs1 differential at the corner's temperature and measured capacitance, aliased like the wideband part. kT/C of the second stage (4kT/(Cs2 + Cd2)) enters the model at I2 and is shaped by the loop.
+- The model adds the input-referred noise each clock as a white sequence with seed 1.
+
+The poly resistor of the bias (rppd, the kit's OSDI r3_cmc device) is listed with its own noise in the run, and the bench fails if it makes none. Its share is below 10⁻⁸ in band, because it sets only the common bias.
+
+In-band noise at the peak, dBFS against a full-scale sine, `model` bench of the CI run:
+
+| Source | slow_cold | typical | fast_hot |
+|---|---|---|---|
+| sampling kT/C, Cs1 | -97.7 | -96.2 | -94.5 |
+| first integrator, wideband, aliased (.noise estimate) | -92.3 | -90.4 | -88.4 |
+| first integrator, in band, OTA flicker and white (.noise estimate) | -88.2 | -86.6 | -84.4 |
+| same, direct integral of the held network (not used) | -88.2 | -86.2 | -75.7 |
+| quantization noise and distortion (the model with its noise sources off) | -86.0 | -86.0 | -84.6 |
+| total, model at the peak | -84.1 | -82.9 | -81.2 |
+| input-referred noise added each clock (uV rms) | 229 | 278 | 354 |
+| flicker corner of the first integrator (kHz) | 243 | 275 | 364 |
+
+The first integrator's flicker noise is the largest term at typical and fast_hot. Its largest parts in the fast_hot run before the sources were lengthened were the CMFB-controlled pMOS sources (32%), the input pair (27%), the boosters' mirrors and follower sources (21%) and the nMOS sinks (6%) (note on the SNDR at fast_hot).
+
+The 84 dB stretch would need the whole in-band noise at -86.5 dBFS at fast_hot, 5.3 dB below the present total. The flicker term alone is 2.1 dB above that, and the quantization noise and distortion of the second-order single-bit loop are within 2 dB of it. Reaching it would take both:
+
+- about 8 dB less in-band flicker noise, from chopping the first OTA or from input pair, sources and booster devices of several times their area, which costs phase margin at the fold nodes;
+- a lower quantization floor, from a third-order or multi-bit loop, or a higher oversampling ratio, which are changes of the architecture.
+
+## Integration notes
+
+- References: VREFP and VREFN must each be held within a few millivolts through each φ2, when Cs1 and Cd2 draw their charge. The benches feed each through 10 Ω with 1 nF of decoupling to ground.
+- Input: up to 1 kΩ of source impedance a side, as in the benches. Cs1 (1.5 pF a side) is charged in φ1 through the input switches, so a source of higher impedance needs its own buffer or a larger hold capacitor.
+- Clock: 5.12 MHz, 50% duty, edges of about 1 ns. The benches drive clk through 50 Ω.
+- Power-up: the bias settles within 1% in less than 5 us after the supply reaches 1.08 V on a 10 us ramp (`startup` bench). The integrators start from whatever charge the power-up leaves, so the first 40 bits after the clock starts should be discarded, as the `modulator` bench does.
+- Output: the bit changes about 1 ns after φ1 rises and holds until the next rising φ1, so a decimation filter clocked on the falling edge of clk reads it safely.
+
+## Layout
+
+The first OTA with its CMFB is drawn by `layout/ota.py` with the kit's PCells and takes 96.8 um by 202.4 um (19,598 um²). The input pair is one row of 18 fingers in ABBA order, the sinks and nMOS cascodes are folded into two rows with the sides exchanged, the pMOS sources, cascodes and tail are interdigitated, every array has dummies at its ends, and the CMFB capacitors, switches and boosters are mirrored between the outputs. Every row has a substrate or well tie strip. The CMFB summing nets are shielded by vss straps, because unequal coupling to the reference plates moved the output common mode by 20 mV in the first extraction (note on the drawn OTA's common mode).
+
+![OTA layout](ota_layout.png)
+
+## Plots
+
+Each plot is drawn by a committed script from the run that its caption names.
+
+![Output spectrum](spectrum.png)
+
+The spectrum of the transistor modulator (extracted OTA, typical, nominal devices) with a -6 dBFS sine for 4096 clocks, next to the model's at the same input, length and corner, from `make sine` on the circuits of commit 45e97f4, before the CMFB-controlled sources were lengthened, drawn by `doc/plot_spectrum.py`. The transistor run has a third harmonic of -76 dBc that the model lacks and gives an SNDR estimate of 74.1 dB against the model's 77.1 dB on this short record (note on the sine run).
+
+![DC transfer](dc_transfer.png)
+
+The DC transfer of the whole modulator (transistors, extracted OTA, nominal devices) at seven inputs at typical and slow_cold, from `make transfer` on commit 45e97f4, drawn by `doc/plot_results.py`. That run is before the CMFB-controlled sources were lengthened. Every density is within one step of 0.005 of (1 + u) / 2 (note on the DC transfer).
+
+![Input-pair gm](gm_drift.png)
+
+The input-pair gm of OTA1 over -40, 27 and 125 C and 1.08, 1.2 and 1.32 V at each process corner, against its value at 27 C and 1.2 V, from `make gm` (`signoff sim signoff/chudsm.toml gm_drift --corner typical,slow_cold,fast_hot`) on commit 8570a4e (transistors, schematic bias with the extracted OTA), drawn by `doc/plot_results.py`.

@@ -57,3 +57,20 @@ comments and documents after 69fcd7b and gave every figure equal, had the machin
 modulator run took 8.4 to 9.1 minutes, the spec rows of `chudsm` 1611 s, its planted faults 45 s,
 and the whole `.ci/run` 29 min 38 s, just inside the 30-minute aim. The 18 modulator transients,
 which the locked rows ask for, take most of it.
+
+## Model bench and the long sine run
+
+The `model` bench runs five block simulations at its corner, one after the other on one core, and
+then the loop model: the unit capacitances (under a second), the OTA transfer at both biases (about
+45 s at typical), the first integrator's steps (about 85 s), eight comparators under mismatch with
+a nominal copy (about 100 s), and `.noise` of the held integrator (about 20 s). The amplitude sweep
+of twelve records of 2^16 clocks takes a few seconds. In the run of `make model` on commit 8570a4e
+(three corners at once, next to other work) the bench took 289 s at typical, 327 s at slow_cold and
+295 s at fast_hot. The planted fault on Cd2 reruns it at each corner. Before the OTA transfer's
+iteration limits were raised, 90 sweep points at slow_cold fell back to a transient and that bench
+alone took 15 minutes, so we set `minutes = 20` on it.
+
+The transistor sine run of `make sine` (4196 clocks at typical) took 9889 s of wall time on one
+core, 597 time steps a clock at 3.9 ms a step (note on the sine run).
+
+CI_RUN_COST
