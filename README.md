@@ -34,7 +34,7 @@ in the datasheet (`doc/datasheet.md`), and the plan's review in `doc/design_revi
 ## Results
 
 Each figure below is the worst over the three corners (typical, slow_cold at ss, 1.08 V and
--40 C, fast_hot at ff, 1.32 V and 125 C), from the CI run of commit RUN_COMMIT (`.ci/run` on a fresh
+-40 C, fast_hot at ff, 1.32 V and 125 C), from the CI run of commit 75fe7c6 (`.ci/run` on a fresh
 clone). In `signoff/chudsm.toml` the first OTA is its extracted layout (capacitance only, parallel
 fingers merged) in every bench, for OTA1 and OTA2 alike, and the other blocks are schematics with
 estimated wire loads. The datasheet has the figures at each corner.
@@ -43,7 +43,7 @@ estimated wire loads. The datasheet has the figures at each corner.
 |---|---|---|---|
 | density_typical | 0.605 to 0.645 | 0.625 | `modulator` |
 | density | 0.605 to 0.645 | 0.625 | `modulator` |
-| density_mismatch (5 samples at each corner) | 0.605 to 0.645 | 0.625 to 0.63 | `modulator` |
+| density_mismatch (5 samples at each corner) | 0.605 to 0.645 | 0.62 to 0.63 | `modulator` |
 | supply_current at typical | ≤ 400 uA | 315 uA | `modulator` |
 | ota_gain | ≥ 50 dB | 64.3 dB | `ota_ac` |
 | int1_settling | ≤ 0.1% | 0.0078% | `int1_settle` |
@@ -52,7 +52,7 @@ estimated wire loads. The datasheet has the figures at each corner.
 | gm_drift | ≤ 15% | 4.3% | `gm_drift` |
 | bias_startup | ≤ 1% | 0.0002% | `startup` |
 | comparator_resolve | ≤ 20 ns | 1.13 ns | `comparator` |
-| model_agreement | ≤ 10% | AGREEMENT_WORST | `modulator` |
+| model_agreement | ≤ 10% | 1.5% at typical | `modulator` |
 | sndr (model) | ≥ 78 dB | 78.7 dB at fast_hot (80.4 dB typical, 81.6 dB slow_cold) | `model` |
 | sndr_stretch (model) | ≥ 84 dB, stretch | 78.7 dB, missed at every corner | `model` |
 
@@ -130,9 +130,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 CI (`.ci/run`) installs what is missing, builds the Python environment, draws and extracts the OTA,
 runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in
 `signoff/`. It passes on SIGNOFF PASS or SIGNOFF OPEN, and the verdict stays SIGNOFF OPEN while
-`signoff/pending` has rows. The run of commit 65baa0e on a fresh clone with an empty HOME took
-29 min 38 s on 8 cores, ending SIGNOFF OPEN for `chudsm` and SIGNOFF PASS for `ota`, with every
-figure equal to the run of 69fcd7b that the results quote (the run-cost note has the measurement).
+`signoff/pending` has rows. The run of commit 75fe7c6 on a fresh clone with an empty HOME took
+50 min 45 s on 8 cores, ending SIGNOFF OPEN for `chudsm` and SIGNOFF PASS for `ota` (the
+run-cost note has the measurement).
 
 ## Layout of the repository
 

@@ -92,7 +92,7 @@ The plot is from the run of `make model` on commit 8570a4e (model, extracted OTA
 
 ### Peak SNDR
 
-From the `model` bench in the CI run of commit RUN_COMMIT, with the block simulations on the extracted OTA.
+From the `model` bench in the CI run of commit 75fe7c6, with the block simulations on the extracted OTA.
 
 | Figure | Limit | slow_cold | typical | fast_hot |
 |---|---|---|---|---|
@@ -114,13 +114,13 @@ FOM = SNDR + 10·log10(bandwidth / power), with the model's peak SNDR and the mo
 
 | Figure | slow_cold | typical | fast_hot |
 |---|---|---|---|
-| supply current (uA) | SLOW_IDD | TYP_IDD | FAST_IDD |
-| power (uW) | SLOW_POWER | TYP_POWER | FAST_POWER |
-| FOM (dB) | SLOW_FOM | TYP_FOM | FAST_FOM |
+| supply current (uA) | 218 | 315 | 521 |
+| power (uW) | 236 | 378 | 687 |
+| FOM (dB) | 160.9 | 157.6 | 153.3 |
 
 ### Transistors
 
-Every figure is from the CI run of commit RUN_COMMIT, with the first OTA extracted and the other blocks as schematics. slow_cold is ss, 1.08 V and -40 C, and fast_hot is ff, 1.32 V and 125 C.
+Every figure is from the CI run of commit 75fe7c6, with the first OTA extracted and the other blocks as schematics. slow_cold is ss, 1.08 V and -40 C, and fast_hot is ff, 1.32 V and 125 C.
 
 | Figure | Bench | Limit | slow_cold | typical | fast_hot |
 |---|---|---|---|---|---|
@@ -147,13 +147,30 @@ The same run kept four cases of the crossings as rows: charge nonlinearity 0.025
 
 The whole modulator at 0.25 of full scale (`modulator` bench, 240 clocks, the first 40 discarded):
 
-MODULATOR_TABLE
+| Figure | Limit | slow_cold | typical | fast_hot |
+|---|---|---|---|---|
+| bit density, nominal | 0.605 to 0.645 | 0.625 | 0.625 | 0.625 |
+| bit density, 5 mismatch samples | 0.605 to 0.645 | 0.625 | 0.62 to 0.625 | 0.625 to 0.63 |
+| supply current (uA), nominal | ≤ 400 at typical | 218 | 315 | 521 |
+| supply current (uA), 5 mismatch samples | | 201 to 231 | 298 to 329 | 502 to 538 |
+| RMS of I1 at the end of φ1 (mV, differential), nominal | | 75.9 | 77.1 | 75.8 |
+
+These are the 18 runs of the CI run, with the offsets untrimmed. Each starts from every node at zero as the supply ramps, with no operating point (note on the modulator's time-step stops). The specification bounds the supply current at typical only. At fast_hot it is 521 uA, because the constant-gm bias raises every current there to hold the input-pair gm. The DC transfer from -0.7 to +0.7 of full scale is in the note on the DC transfer. The ideal density is 0.625.
 
 ### Model against transistors
 
 The `modulator` bench replays its own bit stream from clock 40 through the model's first-integrator equation, started from the transistor I1 there, and compares the RMS of I1 over the 200 counted clocks. It also predicts each clock's change of I2 from the recorded I1 and bit and takes the RMS of the prediction error against the RMS of the change. Only the netlist's capacitors and the run's own input and references enter. The row takes the worse of the two.
 
-AGREEMENT_TABLE
+| Figure | Limit | slow_cold | typical | fast_hot |
+|---|---|---|---|---|
+| RMS of I1, transistors (mV) | | 75.9 | 77.1 | 75.8 |
+| RMS of I1, model replay (mV) | | 76.0 | 75.9 | 75.6 |
+| I1 RMS error (%) | | 0.12 | 1.49 | 0.32 |
+| I2 change prediction error (%) | | 0.12 | 0.13 | 0.35 |
+| model_agreement, the worse (%) | ≤ 10 | 0.12 | 1.49 | 0.35 |
+| I1 RMS error, 5 mismatch samples (%), not a row | | 5.8 to 14.7 | 3.8 to 15.5 | 3.6 to 14.8 |
+
+The row is judged on the nominal devices. Under mismatch the replay runs open loop on the ideal coefficients, so each sample's untrimmed input-referred offset of a few millivolts adds up over the 200 clocks, and the I1 error reaches 15%. The I2 change prediction, which starts afresh each clock, stays within 1.6% in every sample.
 
 ## Noise budget
 
@@ -210,7 +227,7 @@ The spectrum of the transistor modulator (extracted OTA, typical, nominal device
 
 ![DC transfer](dc_transfer.png)
 
-The DC transfer of the whole modulator (transistors, extracted OTA, nominal devices) at seven inputs at typical and slow_cold, from `make transfer` on commit 45e97f4, drawn by `doc/plot_results.py`. That run is before the CMFB-controlled sources were lengthened. Every density is within one step of 0.005 of (1 + u) / 2 (note on the DC transfer).
+The DC transfer of the whole modulator (transistors, extracted OTA, nominal devices) at seven inputs at typical and slow_cold, from `make transfer` on the circuits of commit 45e97f4, drawn by `doc/plot_results.py`. That run is before the CMFB-controlled sources were lengthened. Every density is within one step of 0.005 of (1 + u) / 2 (note on the DC transfer).
 
 ![Input-pair gm](gm_drift.png)
 

@@ -73,4 +73,10 @@ alone took 15 minutes, so we set `minutes = 20` on it.
 The transistor sine run of `make sine` (4196 clocks at typical) took 9889 s of wall time on one
 core, 597 time steps a clock at 3.9 ms a step (note on the sine run).
 
-CI_RUN_COST
+The whole `.ci/run` of commit 75fe7c6 on a fresh clone with an empty HOME, with nothing else running
+on the 8 cores, took 50 min 45 s: the spec rows of `chudsm` 2345 s, its planted faults 549 s (of
+which the Cd2 fault's three model runs take most), and the `ota` configuration about 2 minutes. The
+18 modulator runs took 611 to 787 s each, and the model bench 330 to 355 s a corner. This is over
+the 30-minute aim. The modulator runs that the locked rows ask for and the model bench with its
+fault reruns make most of it. The planted Cd2 fault brought the model's peak SNDR to 49.0 to 50.3 dB,
+with I1 and I2 at their clip levels.

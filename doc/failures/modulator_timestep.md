@@ -66,3 +66,12 @@ All on the schematic, with the modulator deck of `benches/modulator.py` run outs
 | +0.45, typical, 1000 clocks | completes in 17 minutes | not run |
 | +0.5, typical, 1000 clocks | not run | completes at 8820cda, density 0.75 (720 ones in 960 clocks), 603 points a clock, 37 min |
 | +0.5, typical, 4000 clocks | not run | completes at 834f253, density 0.75 (2970 ones in 3960 clocks), 432 points a clock, 1 h 45 min |
+
+## Start without an operating point
+
+In the CI run of commit 8570a4e two of the five mismatch samples at slow_cold stopped at the first
+time point. Their operating point at zero supply failed every stepping method, and ngspice's
+transient fallback ended in NaN with "timestep too small; initial timepoint". The deck now starts
+the transient from every node at zero (`uic`), which is where the ramped supply starts anyway. Both
+samples then ran through. The nominal runs kept their density and supply current, and I1 RMS moved
+by less than 2% (typical, 75.1 mV before and 77.1 mV after).
