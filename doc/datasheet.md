@@ -198,7 +198,7 @@ In-band noise at the peak, dBFS against a full-scale sine, `model` bench of the 
 
 The first integrator's flicker noise is the largest term at typical and fast_hot. Its largest parts in the fast_hot run before the sources were lengthened were the CMFB-controlled pMOS sources (32%), the input pair (27%), the boosters' mirrors and follower sources (21%) and the nMOS sinks (6%) (note on the SNDR at fast_hot).
 
-The 84 dB stretch would need the whole in-band noise at -86.5 dBFS at fast_hot, 5.3 dB below the present total. The flicker term alone is 2.1 dB above that, and the quantization noise and distortion of the second-order single-bit loop are within 2 dB of it. Reaching it would take both:
+The 84 dB stretch would need the whole in-band noise at -86.5 dBFS at fast_hot, 5.3 dB below the present total. The flicker term alone is 2.1 dB above that, and the quantization noise and distortion of the second-order single-bit loop alone are 1.9 dB above it. Reaching it would take both:
 
 - about 8 dB less in-band flicker noise, from chopping the first OTA or from input pair, sources and booster devices of several times their area, which costs phase margin at the fold nodes;
 - a lower quantization floor, from a third-order or multi-bit loop, or a higher oversampling ratio, which are changes of the architecture.
