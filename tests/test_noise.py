@@ -8,7 +8,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import noise  # noqa: E402
 from model.spice import SimulationError  # noqa: E402
 
-CASES = Path(__file__).resolve().parent / "cases"
 FREQUENCY = np.logspace(0, 10, 201)
 WHITE = 10e-9
 CORNER = 5e3
@@ -90,22 +89,38 @@ def test_fit_without_flicker_fails():
 
 # RAW FILES
 
-def test_raw_file_is_read():
-    vectors = noise.rawfile(CASES / "noise_spectrum.raw")
+ONE_TRANSISTOR = {
+    "frequency": [1.0, 10.0, 100.0],
+    "inoise_spectrum": [2.017699460056208e-07, 6.863753427324666e-08, 3.333333333333333e-08],
+    "onoise_m1": [3.026549190084311e-08, 1.029563014098700e-08, 5.0e-09],
+    "onoise_m1_flicker": [3.0e-08, 9.486832980505137e-09, 3.0e-09],
+    "onoise_m1_thermal": [4.0e-09, 4.0e-09, 4.0e-09],
+    "onoise_spectrum": [3.026549190084311e-08, 1.029563014098700e-08, 5.0e-09],
+}
+
+
+def test_raw_file_is_read(tmp_path):
+    write_raw(tmp_path / "spectrum.raw", ONE_TRANSISTOR)
+    vectors = noise.rawfile(tmp_path / "spectrum.raw")
     assert list(vectors) == ["frequency", "inoise_spectrum", "onoise_m1", "onoise_m1_flicker",
                              "onoise_m1_thermal", "onoise_spectrum"]
     assert vectors["frequency"] == pytest.approx([1, 10, 100])
     assert vectors["onoise_m1_flicker"] == pytest.approx([3e-8, 9.486833e-9, 3e-9])
 
 
-@pytest.mark.parametrize("name", ["noise_garbled.raw", "noise_missing.raw"])
-def test_garbled_or_missing_raw_file_fails(name):
+@pytest.mark.parametrize("garbled", [True, False])
+def test_garbled_or_missing_raw_file_fails(tmp_path, garbled):
+    path = tmp_path / "noise.raw"
+    if garbled:
+        write_raw(path, ONE_TRANSISTOR)
+        path.write_text(path.read_text().replace("9.486832980505137e-09", "9.48683e-09nan-ish"))
     with pytest.raises(SimulationError):
-        noise.rawfile(CASES / name)
+        noise.rawfile(path)
 
 
 def test_raw_file_with_missing_values_fails(tmp_path):
-    text = (CASES / "noise_spectrum.raw").read_text()
+    write_raw(tmp_path / "spectrum.raw", ONE_TRANSISTOR)
+    text = (tmp_path / "spectrum.raw").read_text()
     (tmp_path / "short.raw").write_text(text.rsplit("\n", 3)[0] + "\n")
     with pytest.raises(SimulationError, match="numbers, not"):
         noise.rawfile(tmp_path / "short.raw")
