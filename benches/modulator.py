@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import capacitors, loop  # noqa: E402
+from model import capacitors, loop, spice  # noqa: E402
 
 FULL_SCALE = 0.6
 INPUT_FRACTION = 0.25
@@ -112,28 +112,13 @@ wrdata {table} v(xdut.phi1) v(bit) i1 i2 idd
 
 def read_table(path, columns=COLUMNS):
     """The time and one column per name from an ngspice wrdata file, which repeats time before each vector."""
-    path = Path(path)
-    if not path.exists() or path.stat().st_size == 0:
-        raise MeasurementError(f"{path} is missing or empty")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number} is not a row of numbers: {line[:80]!r}") from None
-        if len(values) != 2 * len(columns):
-            raise MeasurementError(f"{path}:{number} has {len(values)} numbers, not {2 * len(columns)}")
-        rows.append(values)
-    table = np.array(rows)
-    if len(table) < 2 or not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path} has fewer than two rows or a value that is not finite")
-    time = table[:, 0]
+    try:
+        time, waves = spice.table(path, columns)
+    except spice.SimulationError as error:
+        raise MeasurementError(str(error)) from None
     if np.any(np.diff(time) < 0):
         raise MeasurementError(f"{path}: time runs backwards")
-    return time, {name: table[:, 2 * index + 1] for index, name in enumerate(columns)}
+    return time, waves
 
 
 def falling_crossings(time, wave, level):
