@@ -65,7 +65,7 @@ The gap between the phases is 2.3 to 3.7 ns, and each delayed phase ends 1.2 to 
 | `clock_gen` | cross-coupled NAND generator with release senses on the delayed phases, poly RC delays, drivers for 0.5 pF | 13.1 uA (`clock_gen` bench, estimated loads) |
 | `dac_drive` | NAND gates of the bit and φ2d that steer the reference switches of both integrators | 2.0 uA (`comparator` bench) |
 
-Currents are at typical. The integrators (`integrator1`, `integrator2`) and the top level (`chudsm`) are non-leaf files that the benches include. The switch sizes and their on-resistance over the corners are in the switch note.
+Currents are at typical, from the schematic benches named in the table in the CI run of commit 75fe7c6. The integrators (`integrator1`, `integrator2`) and the top level (`chudsm`) are non-leaf files that the benches include. The switch sizes and their on-resistance over the corners are in the switch note.
 
 ## Model
 
