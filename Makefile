@@ -4,7 +4,7 @@ SIGNOFF := signoff
 CONFIG := signoff/chudsm.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup modulator test signoff model sine plots gm timing transfer switches step crossings layout extracted layout-plot clean
+.PHONY: all setup aids modulator test signoff model sine plots gm timing transfer switches step crossings layout extracted layout-plot clean
 
 all: test
 
@@ -16,11 +16,24 @@ $(VENV)/installed: requirements.txt
 
 setup: $(VENV)/installed
 
+# SIMULATION AIDS
+# The step guard caps the time step of the modulator decks after each clock edge, and the Newton
+# watch, preloaded into ngspice, records the largest terminal voltage of any Newton iteration.
+build/step_guard.osdi: benches/step_guard.va
+	mkdir -p build
+	openvaf $< -o $@
+
+build/newton_watch.so: benches/newton_watch.c
+	mkdir -p build
+	cc -O2 -Wall -Werror -shared -fPIC -o $@ $< -ldl -lpthread
+
+aids: build/step_guard.osdi build/newton_watch.so
+
 # MAIN JOB AND TESTS
 modulator: extracted
 	$(SIGNOFF) sim $(CONFIG) modulator_run --corner typical
 
-test: setup
+test: setup aids
 	$(PYTHON) -m pytest -q tests
 
 signoff: extracted
@@ -61,7 +74,7 @@ crossings: extracted
 layout:
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ota.py
 
-extracted: setup layout
+extracted: setup layout aids
 	$(SIGNOFF) extract signoff/ota.toml ota
 	$(PYTHON) layout/merge_fingers.py build/extracted/ota.spice build/extracted/ota_merged.spice
 

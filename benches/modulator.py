@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 from time import monotonic
 
@@ -18,8 +19,8 @@ CLOCKS = 240
 DISCARDED = 40
 TRANSFER_TOLERANCE = 0.02
 RAMP = 1e-6
-MARK_SPACING = 0.2e-9
-MARK_WINDOW = 10e-9
+WATCH = ROOT / "build" / "newton_watch.so"
+NEWTON_LIMIT = 3.0
 COLUMNS = ("phi1", "bit", "i1", "i2", "idd")
 NGSPICE_FAULTS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
                             r"interrupted due to error|Unable to open|no such vector")
@@ -29,10 +30,30 @@ class MeasurementError(Exception):
     pass
 
 
-def edge_marks(period, spacing=MARK_SPACING, window=MARK_WINDOW):
-    """Times in one clock period at the given spacing, from each clock edge to the end of the window after it."""
-    count = int(round(window / spacing))
-    return [edge + index * spacing for edge in (0, period / 2) for index in range(count + 1)] + [period]
+# DECK SETTINGS
+
+@dataclass(frozen=True)
+class Settings:
+    """Solver options, print step and time-step caps of a modulator deck."""
+    options: str
+    print_step: float = 10e-9
+    # caps of the step guard in s (benches/step_guard.va)
+    guard: dict = field(default_factory=lambda: {
+        "start_step": 2e-9, "window": 10e-9, "step": 0.1e-9, "fine_window": 2e-9, "fine_step": 0.05e-9,
+        "rising_window": 6e-9, "rising_step": 0.05e-9})
+
+
+# reltol sets Newton's convergence tolerance, and reltol times trtol the truncation-error tolerance.
+# I1 needs the first tight and not the second (note on the sine run), so trtol 70 puts the
+# truncation-error tolerance back where reltol 1e-3 and the default trtol of 7 had it.
+DECK = Settings("method=trap reltol=1e-4 trtol=70 abstol=1e-12 klu rshunt=1e12")
+
+
+def guard_lines(settings, period):
+    """The step guard on the clock net, timed from the first clock edge."""
+    values = " ".join(f"{name}={value:.6g}" for name, value in settings.guard.items())
+    return (f"nguard clk step_guard_model\n"
+            f".model step_guard_model step_guard period={period:.12g} delay={RAMP} {values}")
 
 
 def input_sources(vicm, fraction, sine=None):
@@ -46,10 +67,9 @@ def input_sources(vicm, fraction, sine=None):
             f"vinn inn_source 0 sin({vicm} {-half} {frequency} {RAMP})")
 
 
-def deck(header, netlist, clocks, fclk, vicm, vdd, table, fraction=INPUT_FRACTION, sine=None):
+def deck(header, netlist, clocks, fclk, vicm, vdd, table, fraction=INPUT_FRACTION, sine=None, settings=DECK):
     period = 1 / fclk
     stop = RAMP + (clocks + 0.75) * period
-    marks = " ".join(f"{time:.12g} 0" for time in edge_marks(period))
     title = f"{fraction} of full scale" if sine is None else f"a sine of {sine[0]} of full scale at {sine[1]:.6g} Hz"
     return f"""chudsm at {title}, {clocks} clocks
 .include "{header}"
@@ -73,13 +93,12 @@ crefn vrefn 0 1n
 vclock clock_source 0 pulse(0 {vdd} {RAMP} 1n 1n {period / 2 - 1e-9} {period})
 rclock clock_source clk 50
 
-* TIME-STEP MARKS
-* Each corner of this flat source is a breakpoint, so the time step stays short for 10 ns after
-* every clock edge. Longer steps across the switching of the clock generator and the comparator
-* let Newton's iterates run away, because the kit's PSP model has no voltage limiting. A run
-* that overflowed to NaN stopped with a time step too small, as ngspice retries from the NaN.
-vmarks marks 0 pwl({marks}) r=0 td={RAMP}
-rmarks marks 0 1k
+* TIME-STEP GUARD
+* The guard caps the time step for 10 ns after every clock edge, and more finely where the clock
+* generator and the comparator switch. Longer steps across that switching let Newton's iterates run
+* away, because the kit's PSP model has no voltage limiting. A run that overflowed to NaN stopped
+* with a time step too small, as ngspice retries from the NaN.
+{guard_lines(settings, period)}
 
 * INPUT, 1 KOHM PER SIDE
 {input_sources(vicm, fraction, sine)}
@@ -89,13 +108,12 @@ rinn inn_source inn 1k
 xdut vdd 0 clk inp inn vrefp vrefn bit chudsm
 cbit bit 0 20f ; next stage input, estimate
 
-* Trapezoidal integration takes a third fewer time points than gear for the same bits and I1.
 * The shunts give floating nets a DC path.
 * The run starts from every node at zero, as the supply does, with no operating point. Under
 * mismatch at slow_cold two samples found no operating point at zero supply, and the transient
 * fallback ended in NaN at the first time point.
-.options method=trap reltol=1e-3 abstol=1e-10 klu rshunt=1e12
-.tran 2n {stop} uic
+.options {settings.options}
+.tran {settings.print_step:.6g} {stop} uic
 .save v(xdut.phi1) v(bit) v(xdut.i1p) v(xdut.i1n) v(xdut.i2p) v(xdut.i2n) i(vsupply)
 
 .control
@@ -211,20 +229,46 @@ def transfer(density, fraction):
     return expected, density - expected
 
 
-def simulate(folder, clocks, fraction=INPUT_FRACTION, sine=None):
+def newton_report(path):
+    """The Newton watch's figures: watched descriptors, evaluations, iterations beyond the limit and the peak."""
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        raise MeasurementError(f"the Newton watch wrote no report ({path})") from None
+    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", text))
+    try:
+        report = {name: int(found[name]) for name in ("descriptors", "evaluations", "beyond_limit")}
+        report["peak_v"] = float(found["peak_v"])
+        report["peak_time_s"] = float(found["peak_time_s"])
+        report["peak_instance"] = found["peak_instance"]
+    except (KeyError, ValueError):
+        raise MeasurementError(f"{path}: not a Newton watch report") from None
+    if report["descriptors"] < 1 or report["evaluations"] < 1:
+        raise MeasurementError(f"{path}: the Newton watch saw no device evaluated")
+    return report
+
+
+def simulate(folder, clocks, fraction=INPUT_FRACTION, sine=None, settings=DECK):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd, fclk, vicm = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VDD", "FCLK", "VICM"))
+    if not WATCH.is_file():
+        raise MeasurementError(f"{WATCH} is missing; make aids builds it")
     table = folder / "modulator.table"
-    table.unlink(missing_ok=True)
+    report = folder / "newton.txt"
+    for stale in (table, report):
+        stale.unlink(missing_ok=True)
     path = folder / "modulator.sp"
     if sine is not None:
         amplitude, cycles, record = sine
         sine = (amplitude, cycles * fclk / record)
-    path.write_text(deck(header, netlist, clocks, fclk, vicm, vdd, table, fraction, sine))
+    path.write_text(deck(header, netlist, clocks, fclk, vicm, vdd, table, fraction, sine, settings))
     log = folder / "modulator.log"
+    environment = dict(os.environ, LD_PRELOAD=str(WATCH), NEWTON_WATCH_REPORT=str(report),
+                       NEWTON_WATCH_LIMIT=str(NEWTON_LIMIT))
     start = monotonic()
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              env=environment)
     wall = monotonic() - start
     text = log.read_text(errors="replace")
     if done.returncode != 0 or (fault := NGSPICE_FAULTS.search(text)):
@@ -232,7 +276,7 @@ def simulate(folder, clocks, fraction=INPUT_FRACTION, sine=None):
         raise MeasurementError(f"ngspice failed ({cause}); see {log}")
     steps = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
     seconds = re.search(r"Transient analysis time\s*=\s*([\d.eE+-]+)", text)
-    return vdd, table, steps and int(steps[1]), seconds and float(seconds[1]), wall
+    return vdd, table, steps and int(steps[1]), seconds and float(seconds[1]), wall, newton_report(report)
 
 
 def main(argv=None):
@@ -255,7 +299,7 @@ def main(argv=None):
         sine = (args.sine_amplitude, args.sine_cycles, args.clocks - args.discarded)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        vdd, table, steps, seconds, wall = simulate(folder, args.clocks, args.fraction, sine)
+        vdd, table, steps, seconds, wall, newton = simulate(folder, args.clocks, args.fraction, sine)
         time, waves = read_table(table)
         figures = measure(time, waves, vdd, args.clocks, args.discarded)
         _, stream, i1, i2 = samples(time, waves, vdd, args.clocks, args.discarded)
@@ -272,6 +316,8 @@ def main(argv=None):
     if steps and seconds:
         figures["ms_per_step"] = seconds / steps * 1e3
     figures["wall_s"] = wall
+    figures["newton_peak_v"] = newton["peak_v"]
+    figures["newton_beyond_limit"] = newton["beyond_limit"]
     if args.check_transfer:
         figures["expected_density"], figures["density_error"] = transfer(figures["density"], args.fraction)
     for name, value in figures.items():

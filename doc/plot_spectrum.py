@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import json
 import sys
 from pathlib import Path
@@ -30,11 +31,14 @@ def transistor_bits(folder):
     return 2 * table[:, 1] - 1
 
 
-def model_bits(folder, length, seed=1):
+def model_bits(folder, length, seed=1, noise=True):
+    """The model's bits on the same input and length, with or without its noise sources."""
     path = Path(folder) / "parameters.json"
     if not path.exists():
         sys.exit(f"plot_spectrum: {path} is missing")
     parameters = restored(json.loads(path.read_text()))
+    if not noise:
+        parameters = dataclasses.replace(parameters, input_noise=0.0, stage2_noise=0.0)
     tone = spectrum.sine(AMPLITUDE, CYCLES, length, parameters.reference)
     bits, _, _ = loop.run(parameters, np.concatenate((tone[-LEAD:], tone)), seed)
     return bits[LEAD:]
@@ -57,11 +61,16 @@ def main(argv=None):
     circuit = transistor_bits(args.sine)
     length = len(circuit)
     model = model_bits(args.model, length)
+    silent = model_bits(args.model, length, noise=False)
     frequency = np.arange(length // 2 + 1) * CLOCK / length
-    for name, bits in (("transistors", circuit), ("model", model)):
+    for name, bits in (("transistors", circuit), ("model", model), ("model_without_noise", silent)):
         sndr, noise = spectrum.sndr(bits, CYCLES, OSR)
+        fundamental, second, third = spectrum.harmonics(bits, CYCLES)
         print(f"{name}_sndr_db = {sndr:.2f}")
         print(f"{name}_in_band_noise_dbfs = {10 * np.log10(noise / 0.5):.2f}")
+        print(f"{name}_fundamental_dbfs = {20 * np.log10(fundamental):.2f}")
+        print(f"{name}_second_dbc = {20 * np.log10(second / fundamental):.2f}")
+        print(f"{name}_third_dbc = {20 * np.log10(third / fundamental):.2f}")
     print(f"clocks = {length}")
 
     figure, axis = plt.subplots(figsize=(7, 3.6))

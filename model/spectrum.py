@@ -67,3 +67,28 @@ def sweep(parameters, amplitudes, seed, cycles=CYCLES, length=LENGTH, osr=OSR):
         bits, _, _ = run(parameters, sine(amplitude, cycles, length, parameters.reference), seed)
         sndrs.append(sndr(bits, cycles, osr)[0])
     return np.array(sndrs)
+
+
+def harmonics(output, cycles, orders=3):
+    """Amplitudes of the tone and its harmonics up to the given order, by a least-squares fit at their
+    known frequencies, with the record and every fitted wave weighted by the Blackman window.
+
+    The fit holds a constant and a cosine and a sine at each order. Bits of +1 or -1 give amplitudes in
+    full scale, so a full-scale sine has an amplitude of 1.
+    """
+    output = np.asarray(output, dtype=float)
+    length = len(output)
+    if output.ndim != 1 or length < 4 * orders + 2:
+        raise ValueError(f"a record of {length} values is too short for {orders} orders")
+    if not np.all(np.isfinite(output)):
+        raise ValueError("the output has a value that is not finite")
+    if not 0 < cycles * orders < length / 2:
+        raise ValueError(f"order {orders} of a tone at bin {cycles} is not below half the clock")
+    weights = blackman(length)
+    phase = 2 * np.pi * cycles * np.arange(length) / length
+    waves = [np.ones(length)]
+    for order in range(1, orders + 1):
+        waves += [np.cos(order * phase), np.sin(order * phase)]
+    basis = np.column_stack(waves) * weights[:, None]
+    coefficients, *_ = np.linalg.lstsq(basis, output * weights, rcond=None)
+    return np.hypot(coefficients[1::2], coefficients[2::2])

@@ -174,9 +174,14 @@ def test_transfer_catches_a_halved_slope():
     assert modulator.transfer(0.5 + 0.25 / 4, 0.25)[1] == pytest.approx(-0.0625)
 
 
-def fake_run(folder, table):
-    """An ngspice that writes a prepared table where the deck asks for it."""
-    fake_ngspice(folder, f"cp {table} {folder / 'modulator.table'}\necho 'Transient timepoints = 1000'\n")
+def fake_run(folder, table, peak=1.2, beyond=0):
+    """An ngspice that writes a prepared table where the deck asks for it, and a Newton watch report.
+
+    The fake replaces itself before it exits, so that the preloaded watch does not overwrite the report."""
+    report = (f"descriptors = 5\\nevaluations = 1000\\nlimit_v = 3\\nbeyond_limit = {beyond}\\npeak_v = {peak}\\n"
+              f"peak_time_s = 1e-06\\npeak_instance = n.xdut.x1\\n")
+    fake_ngspice(folder, f"cp {table} {folder / 'modulator.table'}\necho 'Transient timepoints = 1000'\n"
+                 f"printf '{report}' > \"$NEWTON_WATCH_REPORT\"\nexec env -u LD_PRELOAD true\n")
 
 
 @pytest.mark.parametrize("pattern, fraction, status", [
@@ -228,28 +233,50 @@ def test_a_failed_simulation_fails_the_transfer_check(bench_environment):
     assert modulator.main(["--clocks", "24", "--discarded", "4", "--fraction", "0.25", "--check-transfer"]) == 1
 
 
-# TIME-STEP MARKS
+# TIME-STEP GUARD
 
-@pytest.mark.parametrize("period", [PERIOD, 2 * PERIOD])
-def test_marks_follow_both_clock_edges(period):
-    marks = modulator.edge_marks(period)
-    after_rise = [time for time in marks if time <= modulator.MARK_WINDOW + 1e-15]
-    after_fall = [time - period / 2 for time in marks if period / 2 <= time < period]
-    assert after_rise == pytest.approx(np.arange(51) * 0.2e-9, abs=1e-15)
-    assert after_fall == pytest.approx(np.arange(51) * 0.2e-9, abs=1e-15)
-    assert marks[-1] == period
-    assert np.all(np.diff(marks) > 0)
-
-
-def test_marks_repeat_each_clock_from_the_first_edge(bench_environment):
+def test_the_guard_follows_the_clock(bench_environment):
     fake_ngspice(bench_environment, "exit 0\n")
     modulator.main(["--clocks", "24", "--discarded", "4"])
     text = (bench_environment / "modulator.sp").read_text()
-    line = next(line for line in text.splitlines() if line.startswith("vmarks"))
-    values = [float(word) for word in line.split("pwl(")[1].split(")")[0].split()]
-    assert values[-2] == pytest.approx(PERIOD, rel=1e-12)
-    assert line.endswith(f"r=0 td={modulator.RAMP}")
+    line = next(line for line in text.splitlines() if line.startswith(".model step_guard_model"))
+    words = dict(word.split("=") for word in line.split()[3:])
+    assert float(words["period"]) == pytest.approx(PERIOD, rel=1e-12)
+    assert float(words["delay"]) == modulator.RAMP
     assert f"pulse(0 1.2 {modulator.RAMP} " in text
+    assert "nguard clk step_guard_model" in text
+
+
+def test_the_settings_reach_the_netlist(bench_environment):
+    fake_ngspice(bench_environment, "exit 0\n")
+    modulator.main(["--clocks", "24", "--discarded", "4"])
+    text = (bench_environment / "modulator.sp").read_text()
+    assert f".options {modulator.DECK.options}\n" in text
+    assert f".tran {modulator.DECK.print_step:.6g} " in text
+    guard = next(line for line in text.splitlines() if line.startswith(".model step_guard_model"))
+    words = dict(word.split("=") for word in guard.split()[3:])
+    for name, value in modulator.DECK.guard.items():
+        assert float(words[name]) == pytest.approx(value, rel=1e-6)
+
+
+def test_a_run_without_the_newton_report_fails(bench_environment, capsys):
+    time, found = waves([1, 1, 0, 1, 0, 1, 1, 0], 48)
+    write_table(bench_environment / "prepared.table", time, found)
+    fake_ngspice(bench_environment, f"cp {bench_environment / 'prepared.table'} {bench_environment / 'modulator.table'}\n"
+                 "exec env -u LD_PRELOAD true\n")
+    assert modulator.main(["--clocks", "48", "--discarded", "8"]) == 1
+    assert "Newton watch" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("peak, beyond", [(2.2, 0), (7.5, 12)])
+def test_the_newton_figures_are_printed(bench_environment, capsys, peak, beyond):
+    time, found = waves([1, 1, 0, 1, 0, 1, 1, 0], 48)
+    write_table(bench_environment / "prepared.table", time, found)
+    fake_run(bench_environment, bench_environment / "prepared.table", peak, beyond)
+    assert modulator.main(["--clocks", "48", "--discarded", "8"]) == 0
+    printed = capsys.readouterr().out
+    assert f"newton_peak_v = {peak:.6g}" in printed
+    assert f"newton_beyond_limit = {beyond}" in printed
 
 
 # AGREEMENT WITH THE MODEL

@@ -1,0 +1,72 @@
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+GUARD = Path(__file__).resolve().parent.parent / "build" / "step_guard.osdi"
+PERIOD = 1 / 5.12e6
+DELAY = 1e-6
+
+
+def steps(folder, parameters="", stop=3e-6):
+    """Accepted time points of an RC with no breakpoint of its own, under the guard."""
+    assert GUARD.is_file(), "make aids builds the step guard"
+    (folder / "deck.sp").write_text(f"""step guard
+vsource a 0 1
+rload a b 1k
+cload b 0 1p
+nguard a guard_model
+.model guard_model step_guard period={PERIOD} delay={DELAY} {parameters}
+.tran 20n {stop}
+.control
+pre_osdi {GUARD}
+run
+wrdata {folder / "points.txt"} v(b)
+.endc
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True)
+    assert done.returncode == 0, done.stdout.decode(errors="replace")[-2000:]
+    return np.loadtxt(folder / "points.txt")[:, 0]
+
+
+def largest(time, first, last, edge):
+    """The longest step that starts between first and last after the given edge, in s."""
+    after = (time[:-1] - DELAY - edge) % PERIOD
+    inside = (time[:-1] >= DELAY) & (after >= first) & (after < last)
+    return np.diff(time)[inside].max()
+
+
+def test_the_caps_after_each_edge(tmp_path):
+    time = steps(tmp_path)
+    rising, falling = 0.0, PERIOD / 2
+    assert largest(time, 0, 1.99e-9, rising) == pytest.approx(0.05e-9, rel=1e-3)
+    assert largest(time, 0, 1.99e-9, falling) == pytest.approx(0.05e-9, rel=1e-3)
+    assert largest(time, 2e-9, 5.9e-9, rising) == pytest.approx(0.05e-9, rel=1e-3)
+    assert largest(time, 2e-9, 9.9e-9, falling) == pytest.approx(0.1e-9, rel=1e-3)
+    assert largest(time, 6e-9, 9.9e-9, rising) == pytest.approx(0.1e-9, rel=1e-3)
+    assert largest(time, 12e-9, PERIOD / 2 - 1e-9, rising) > 5e-9
+
+
+def test_the_supply_ramp_is_capped(tmp_path):
+    time = steps(tmp_path)
+    before = time[time < DELAY]
+    assert np.diff(before).max() == pytest.approx(2e-9, rel=1e-3)
+
+
+def test_no_step_passes_an_edge_by_more_than_the_fine_step(tmp_path):
+    time = steps(tmp_path)
+    edges = DELAY + np.arange(0, 2 * 9) * PERIOD / 2
+    for edge in edges:
+        landed = time[time >= edge][0]
+        assert landed - edge <= 0.05e-9 * 1.001
+
+
+@pytest.mark.parametrize("parameters, cap", [
+    ("step=0.05n fine_step=0.1n", 0.05e-9),
+    ("step=0.1n fine_step=0.05n", 0.05e-9),
+])
+def test_the_smallest_cap_holds_where_windows_overlap(tmp_path, parameters, cap):
+    time = steps(tmp_path, parameters + " rising_window=0")
+    assert largest(time, 0, 1.99e-9, PERIOD / 2) == pytest.approx(cap, rel=1e-3)
