@@ -49,10 +49,57 @@ class Settings:
 DECK = Settings("method=trap reltol=1e-4 trtol=70 abstol=1e-12 klu rshunt=1e12")
 
 
-def guard_lines(settings, period):
-    """The step guard on the clock net, timed from the first clock edge."""
+# Gate outputs that the step guard watches, by subcircuit, then the slow RC nodes of the clock
+# generator. A comparator that resolves late switches its latch and the DAC gates long after the
+# windows of the clock edges.
+WATCHED = {
+    "clock_gen": ("clk_b", "phi1_off", "phi2_off", "nand1", "nand2", "phase1_on", "phase1_on_b", "phase1_late",
+                  "phase1_late_b", "phase2_on", "phase2_on_b", "phase2_late", "phase2_late_b"),
+    "comparator": ("set_b", "reset_b", "set", "reset", "set_latch_b", "reset_latch_b"),
+    "chudsm": ("phi1", "phi1b", "phi1d", "phi1db", "phi2", "phi2b", "phi2d", "phi2db", "bit_b",
+               "positive_vrefp_b", "positive_vrefn", "negative_vrefp_b", "negative_vrefn"),
+}
+SLOW = {"clock_gen": ("phase1_rc_b", "phase2_rc_b")}
+GUARD_LOGIC = 40
+GUARD_SLOW = 4
+
+
+def subcircuit_words(text, name):
+    """Every word of the body of one subcircuit in a netlist, which holds its node names."""
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s(.*?)^\.ends", text)
+    if not found:
+        raise MeasurementError(f"no subcircuit {name} in the netlists")
+    return set(found[1].lower().split())
+
+
+def guard_nodes(netlists, paths, top=("clk",)):
+    """The watched logic and slow nodes as flat names, each checked against its subcircuit.
+
+    paths maps a subcircuit to its instance path in the deck, such as xdut.xclock. for clock_gen.
+    """
+    try:
+        text = "\n".join(Path(path).read_text() for path in netlists)
+    except OSError as error:
+        raise MeasurementError(f"the step guard cannot read a netlist: {error}") from None
+    logic, slow = list(top), []
+    for watched, found in ((WATCHED, logic), (SLOW, slow)):
+        for cell, nodes in watched.items():
+            if cell not in paths:
+                continue
+            missing = sorted(set(nodes) - subcircuit_words(text, cell))
+            if missing:
+                raise MeasurementError(f"the step guard watches {', '.join(missing)}, which {cell} does not have")
+            found += [paths[cell] + node for node in nodes]
+    if len(logic) > GUARD_LOGIC or len(slow) > GUARD_SLOW:
+        raise MeasurementError("the step guard has too few terminals for the watched nodes")
+    return logic, slow
+
+
+def guard_lines(settings, period, logic, slow):
+    """The step guard, timed from the first clock edge, on the clock and the watched nodes."""
+    terminals = " ".join(logic + ["0"] * (GUARD_LOGIC - len(logic)) + slow + ["0"] * (GUARD_SLOW - len(slow)))
     values = " ".join(f"{name}={value:.6g}" for name, value in settings.guard.items())
-    return (f"nguard clk step_guard_model\n"
+    return (f"nguard clk vdd {terminals} step_guard_model\n"
             f".model step_guard_model step_guard period={period:.12g} delay={RAMP} {values}")
 
 
@@ -69,6 +116,8 @@ def input_sources(vicm, fraction, sine=None):
 
 def deck(header, netlist, clocks, fclk, vicm, vdd, table, fraction=INPUT_FRACTION, sine=None, settings=DECK):
     period = 1 / fclk
+    paths = {"clock_gen": "xdut.xclock.", "comparator": "xdut.xcomparator.", "chudsm": "xdut."}
+    logic, slow = guard_nodes((netlist, ROOT / "circuits" / "chudsm.sp"), paths, top=("clk", "bit"))
     stop = RAMP + (clocks + 0.75) * period
     title = f"{fraction} of full scale" if sine is None else f"a sine of {sine[0]} of full scale at {sine[1]:.6g} Hz"
     return f"""chudsm at {title}, {clocks} clocks
@@ -94,11 +143,12 @@ vclock clock_source 0 pulse(0 {vdd} {RAMP} 1n 1n {period / 2 - 1e-9} {period})
 rclock clock_source clk 50
 
 * TIME-STEP GUARD
-* The guard caps the time step for 10 ns after every clock edge, and more finely where the clock
-* generator and the comparator switch. Longer steps across that switching let Newton's iterates run
-* away, because the kit's PSP model has no voltage limiting. A run that overflowed to NaN stopped
-* with a time step too small, as ngspice retries from the NaN.
-{guard_lines(settings, period)}
+* The guard caps the time step for 10 ns after every clock edge, more finely where the clock
+* generator and the comparator switch, and wherever a gate of theirs or of the DAC drive is between
+* the rails. Longer steps across that switching let Newton's iterates run away, because the kit's
+* PSP model has no voltage limiting. A run that overflowed to NaN stopped with a time step too small,
+* as ngspice retries from the NaN.
+{guard_lines(settings, period, logic, slow)}
 
 * INPUT, 1 KOHM PER SIDE
 {input_sources(vicm, fraction, sine)}

@@ -1,11 +1,17 @@
 `include "disciplines.vams"
 
 // Caps the time step where the circuit switches, without adding a breakpoint. The kit's PSP model
-// has no voltage limiting, so a long step across a clock edge lets Newton's iterates run away.
-// The terminal carries no current.
-module step_guard(clk);
-    inout clk;
-    electrical clk;
+// has no voltage limiting, so a long step across a switching gate lets Newton's iterates run away.
+// The terminals carry no current. Unused watched terminals go to ground.
+module step_guard(clk, vdd, logic, slow);
+    inout clk, vdd;
+    electrical clk, vdd;
+    // logic nodes, capped at the fine step while between the rails
+    inout [0:39] logic;
+    electrical [0:39] logic;
+    // slow nodes such as RC delays, capped at the step while between the rails
+    inout [0:3] slow;
+    electrical [0:3] slow;
     parameter real period = 195.3125e-9 from (0:inf);
     parameter real delay = 1e-6 from [0:inf);
     // supply ramp before the first edge
@@ -18,7 +24,10 @@ module step_guard(clk);
     // after rising edges, while the comparator regenerates
     parameter real rising_window = 6e-9 from [0:inf);
     parameter real rising_step = 0.05e-9 from (0:inf);
-    real rising, falling, next_edge, bound;
+    // a node is between the rails from this fraction of the supply to one less it
+    parameter real margin = 0.05 from (0:0.5);
+    real rising, falling, next_edge, bound, low, high;
+    genvar index;
     analog begin
         // time since the last rising and the last falling edge, and to the next edge
         rising = $abstime - delay - floor(($abstime - delay) / period) * period;
@@ -37,6 +46,19 @@ module step_guard(clk);
                 bound = min(bound, fine_step);
             if (rising < rising_window)
                 bound = min(bound, rising_step);
+        end
+        // switching gates, such as a comparator that resolves late, once the supply is up
+        low = margin * V(vdd);
+        high = (1 - margin) * V(vdd);
+        if ($abstime >= delay) begin
+            for (index = 0; index < 4; index = index + 1) begin
+                if (V(slow[index]) > low && V(slow[index]) < high)
+                    bound = min(bound, step);
+            end
+            for (index = 0; index < 40; index = index + 1) begin
+                if (V(logic[index]) > low && V(logic[index]) < high)
+                    bound = min(bound, fine_step);
+            end
         end
         $bound_step(bound);
         I(clk) <+ 0;

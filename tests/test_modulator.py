@@ -11,6 +11,7 @@ import modulator  # noqa: E402
 from model import loop  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 5.12e6
 VDD = 1.2
 
@@ -136,7 +137,10 @@ def fake_ngspice(folder, body):
 @pytest.fixture
 def bench_environment(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
-    for name, value in (("HEADER", "header.spice"), ("NETLIST", "cells.spice"), ("DIR", str(tmp_path)),
+    cells = tmp_path / "cells.spice"
+    cells.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text()
+                               for cell in ("cgm_bias", "ota", "comparator", "clock_gen", "dac_drive")))
+    for name, value in (("HEADER", "header.spice"), ("NETLIST", str(cells)), ("DIR", str(tmp_path)),
                         ("VDD", "1.2"), ("FCLK", "5.12e6"), ("VICM", "0.5"), ("VREFP", "0.8"), ("VREFN", "0.2")):
         monkeypatch.setenv(f"SIGNOFF_{name}", value)
     return tmp_path
@@ -244,7 +248,35 @@ def test_the_guard_follows_the_clock(bench_environment):
     assert float(words["period"]) == pytest.approx(PERIOD, rel=1e-12)
     assert float(words["delay"]) == modulator.RAMP
     assert f"pulse(0 1.2 {modulator.RAMP} " in text
-    assert "nguard clk step_guard_model" in text
+
+
+def test_the_guard_watches_the_gates(bench_environment):
+    fake_ngspice(bench_environment, "exit 0\n")
+    modulator.main(["--clocks", "24", "--discarded", "4"])
+    text = (bench_environment / "modulator.sp").read_text()
+    words = next(line for line in text.splitlines() if line.startswith("nguard")).split()
+    assert words[1:3] == ["clk", "vdd"] and words[-1] == "step_guard_model"
+    logic, slow = words[3:3 + modulator.GUARD_LOGIC], words[3 + modulator.GUARD_LOGIC:-1]
+    assert len(slow) == modulator.GUARD_SLOW
+    assert {"clk", "bit", "xdut.xcomparator.set_b", "xdut.xcomparator.reset_b", "xdut.xclock.nand1",
+            "xdut.phi2d", "xdut.negative_vrefp_b"} <= set(logic)
+    assert slow[:2] == ["xdut.xclock.phase1_rc_b", "xdut.xclock.phase2_rc_b"] and slow[2:] == ["0", "0"]
+    assert "xdut.xcomparator.q_stack" not in logic
+
+
+def test_a_watched_node_that_is_gone_fails(bench_environment, capsys):
+    cells = bench_environment / "cells.spice"
+    cells.write_text(cells.read_text().replace("set_b", "latch_b"))
+    fake_ngspice(bench_environment, "exit 0\n")
+    assert modulator.main(["--clocks", "24", "--discarded", "4"]) == 1
+    assert "set_b" in capsys.readouterr().err
+
+
+def test_a_missing_netlist_fails(bench_environment, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(bench_environment / "absent.spice"))
+    fake_ngspice(bench_environment, "exit 0\n")
+    assert modulator.main(["--clocks", "24", "--discarded", "4"]) == 1
+    assert "cannot read" in capsys.readouterr().err
 
 
 def test_the_settings_reach_the_netlist(bench_environment):

@@ -9,14 +9,17 @@ PERIOD = 1 / 5.12e6
 DELAY = 1e-6
 
 
-def steps(folder, parameters="", stop=3e-6):
+def steps(folder, parameters="", stop=3e-6, sources="", logic=(), slow=()):
     """Accepted time points of an RC with no breakpoint of its own, under the guard."""
     assert GUARD.is_file(), "make aids builds the step guard"
+    terminals = " ".join(list(logic) + ["0"] * (40 - len(logic)) + list(slow) + ["0"] * (4 - len(slow)))
     (folder / "deck.sp").write_text(f"""step guard
 vsource a 0 1
+vsupply vdd 0 1.2
 rload a b 1k
 cload b 0 1p
-nguard a guard_model
+{sources}
+nguard a vdd {terminals} guard_model
 .model guard_model step_guard period={PERIOD} delay={DELAY} {parameters}
 .tran 20n {stop}
 .control
@@ -70,3 +73,35 @@ def test_no_step_passes_an_edge_by_more_than_the_fine_step(tmp_path):
 def test_the_smallest_cap_holds_where_windows_overlap(tmp_path, parameters, cap):
     time = steps(tmp_path, parameters + " rising_window=0")
     assert largest(time, 0, 1.99e-9, PERIOD / 2) == pytest.approx(cap, rel=1e-3)
+
+
+# WATCHED NODES
+# A node ramps slowly across the rails from 3.9 to 4.9 us, with no breakpoint in between.
+CROSSING = "vnode node 0 pwl(0 0 3.9u 0 4.9u 1.2)"
+
+
+def between_the_rails(time):
+    level = np.clip((time - 3.9e-6) / 1e-6, 0, 1) * 1.2
+    quiet = ((time - DELAY) % (PERIOD / 2)) > 12e-9
+    return (level > 0.07 * 1.2) & (level < 0.93 * 1.2) & quiet
+
+
+@pytest.mark.parametrize("kind, cap", [("logic", 0.05e-9), ("slow", 0.1e-9)])
+def test_a_node_between_the_rails_caps_the_step(tmp_path, kind, cap):
+    time = steps(tmp_path, stop=5e-6, sources=CROSSING, **{kind: ["node"]})
+    inside = between_the_rails(time[:-1])
+    assert inside.sum() > 1000
+    assert np.diff(time)[inside].max() == pytest.approx(cap, rel=1e-3)
+
+
+@pytest.mark.parametrize("parameters, fine", [("step=0.1n fine_step=0.05n", 0.05e-9),
+                                              ("step=0.05n fine_step=0.1n", 0.1e-9)])
+def test_a_logic_node_takes_the_fine_step(tmp_path, parameters, fine):
+    time = steps(tmp_path, parameters, stop=5e-6, sources=CROSSING, logic=["node"])
+    assert np.diff(time)[between_the_rails(time[:-1])].max() == pytest.approx(fine, rel=1e-3)
+
+
+def test_nodes_at_the_rails_leave_the_step_alone(tmp_path):
+    time = steps(tmp_path, stop=5e-6, sources="vhigh high 0 1.2\nvlow low 0 0",
+                 logic=["high", "low"], slow=["high"])
+    assert largest(time, 12e-9, PERIOD / 2 - 1e-9, 0.0) > 5e-9
