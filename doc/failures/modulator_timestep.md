@@ -75,3 +75,49 @@ transient fallback ended in NaN with "timestep too small; initial timepoint". Th
 the transient from every node at zero (`uic`), which is where the ramped supply starts anyway. Both
 samples then ran through. The nominal runs kept their density and supply current, and I1 RMS moved
 by less than 2% (typical, 75.1 mV before and 77.1 mV after).
+
+## Step guard in place of the marks
+
+The marks kept every run safe but cost about 640 time points a clock, because every corner of the
+mark source is a breakpoint, after which ngspice drops to first order and cuts the next step to a
+tenth of the gap. The deck now caps the step with a Verilog-A device instead (`step_guard`,
+compiled by OpenVAF). It calls `$bound_step` from the time since the last clock edge, which caps
+the step in ngspice's truncation routine without adding a breakpoint:
+
+| After | Cap |
+|---|---|
+| both edges, first 2 ns (the clock ramp and the clock generator's input stage) | 0.05 ns |
+| rising edges, 2 to 6 ns (the comparator regenerates) | 0.05 ns |
+| both edges, up to 10 ns (delayed phases, RC delays, DAC gates) | 0.1 ns |
+| the supply ramp before the first edge | 2 ns |
+| anywhere | the next edge plus 0.05 ns |
+
+We chose the caps with a preloaded library that records the largest terminal voltage of every PSP
+evaluation (`benches/newton_watch.c`, the same kind of library as above, now part of the
+project). Each variant ran the modulator deck outside the project's benches at 24 or 60 clocks:
+
+| Variant | Corner | Iterations beyond 3 V | Largest | Where |
+|---|---|---|---|---|
+| 0.1 ns for 10 ns, nothing finer | typical | 100 | 8.4 V | comparator latch, 3.4 ns after a rising edge |
+| 0.2 ns for 10 ns, 0.05 ns for 2 to 6 ns after rising edges | typical | 179 | 5.1 V | clock generator, 1.0 ns after a rising edge |
+| 0.1 ns for 10 ns, 0.05 ns for 2 to 6 ns after rising edges | fast_hot | 250 | 3.4 V | clock generator, 0.84 ns after a rising edge |
+| the same | ss, 1.32 V, -40 C | 65 | 3.2 V | clock generator, 0.82 ns after a rising edge |
+| 0.07 ns for the first 6 ns after both edges | fast_hot | 6 | 3.3 V | |
+| the caps of the table, 60 clocks | typical, slow_cold, fast_hot, ss at 1.32 V and -40 C | 0 | 2.1, 1.6, 2.2, 2.5 V | |
+
+Two faults of the first guard showed in these runs:
+
+- With a 10 ns print step (the largest step ngspice takes), some runs stepped from 3.7 ns before a
+  rising edge straight to the end of the clock's 1 ns ramp. The clock source had left no
+  breakpoint at the start of that edge, and 80 iterations at each corner went beyond 3 V. The
+  guard now never lets a step pass an edge by more than 0.05 ns.
+- OpenVAF keeps only the last `$bound_step` of an evaluation, not the smallest. The first guard
+  called it once for each window, so the cap of the supply ramp was lost, and one slow_cold run went
+  to 5.6 V in the clock generator at 0.53 us while the supply rose. The guard now finds the smallest
+  cap first and calls `$bound_step` once. A test of the guard (`tests/test_step_guard.py`) holds
+  both.
+
+At typical the deck now takes about 370 points a clock, of which about 290 fall inside the 10 ns
+windows. Points per clock and run times are in the run-cost note. In the sign-off, the project rows
+`newton_iterate_peak` and `newton_iterate_peak_mismatch` hold the largest iterate of every
+`modulator` run, nominal and under mismatch, to 3 V.
