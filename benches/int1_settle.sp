@@ -1,15 +1,22 @@
-first integrator settling against the same circuit clocked eight times slower
+first integrator settling against the same circuit clocked four times slower
 .include circuits/integrator1.sp
 .include circuits/integrator2.sp
 
 * TIMING
-* The deck runs twice, first at the clock rate and then with the measured clocks eight times slower
-* and 7 ns later, so that the two runs share no time point. Both runs take the same warm-up and
-* neutral clocks before the measured steps. The warm-up runs 32 clocks at four times the clock rate.
-* It settles the common mode from its start and the summing nodes, which reach VREFN only through
-* Cs1, by 13% a clock. Eight were too few at ff, 1.08 V and 125 C, where the start of the control
-* net is 0.13 V off and the summing nodes were still 32 mV low. Sixteen became too few there when
-* the CMFB-controlled sources went to L of 1 um and quadrupled the load on the control net.
+* The deck runs three times. The first run only finds the levels that the slow nets settle to, and
+* the two measured runs start from them: one at the clock rate, then one with the measured clocks
+* four times slower and 7 ns later, so that the two runs share no time point. Both measured runs
+* take the same two warm-up clocks and neutral clocks before the measured steps.
+* The first run takes 32 warm-up clocks at four times the clock rate. They settle the common mode
+* from its start and the summing nodes, which reach VREFN only through Cs1, by 13% a clock. Eight
+* were too few at ff, 1.08 V and 125 C, where the start of the control net is 0.13 V off and the
+* summing nodes were still 32 mV low. Sixteen became too few there when the CMFB-controlled sources
+* went to L of 1 um and quadrupled the load on the control net.
+* The first run is at reltol 1e-3 with a 1 ns step: at reltol 1e-4 it found the same levels within
+* 0.1 mV and the figures did not change. The measured runs start with the control net, the output
+* common mode, I1 and the summing nodes where it left them.
+* Eight times slower, as the slow run was before, took 16,000 more time points and gave error_pct
+* within 0.0006% of this deck.
 * The slow run ends after its second step, the last one that error_pct uses.
 .param period = {1/fclk}
 .param ratio = 1
@@ -17,20 +24,53 @@ first integrator settling against the same circuit clocked eight times slower
 .param clocks = 9
 .param lead = 0.1u
 .param warm = 32
+.param short_warm = 2
 .param neutral = 2
 .param preset = 0.14
 .param start = {lead + warm * period / 4}
 .param finish = {shift + start + (neutral + (clocks - 1) * ratio) * period + 10n}
+.param common_start = 0.5
+.param cmfb_start = {1.45 * vdd - 0.993}
+.param summing_start = 0.2
+.param difference_start = 0
 .csparam stop_time = {finish}
 .csparam neutral_clocks = {neutral}
 .csparam start_time = {start}
 .csparam vrefn_level = {vrefn}
 .csparam preset_level = {preset}
+.csparam short_warm_clocks = {short_warm}
 
 * ONE RUN, ITS INITIAL STATE AND OPTIONS
 .include benches/int1_settle_circuit.sp
 
 .control
+* FINDING RUN
+option reltol=1e-3
+tran 0.1n $&start_time 0 1n
+
+* levels at the end of the last warm-up phase 2, the phase in which the measured runs start
+let found_time = start_time - 2n
+let common = (v(outp) + v(outn)) / 2
+let summing = (v(xcopy.xintegrator.ota_inn) + v(xcopy.xintegrator.ota_inp)) / 2
+let difference = v(outp) - v(outn)
+let cmfb_found = 0
+let common_found = 0
+let summing_found = 0
+let difference_found = 0
+meas tran cmfb_found find v(xcopy.cmfb) at=$&found_time
+meas tran common_found find common at=$&found_time
+meas tran summing_found find summing at=$&found_time
+meas tran difference_found find difference at=$&found_time
+if cmfb_found <= 0 | common_found <= 0 | summing_found <= 0
+  echo "Error: the finding run gave no level of the control net, output common mode or summing nodes"
+end
+alterparam cmfb_start = $&cmfb_found
+alterparam common_start = $&common_found
+alterparam summing_start = $&summing_found
+alterparam difference_start = $&difference_found
+alterparam warm = $&short_warm_clocks
+reset
+
 * CLOCK-RATE RUN
 option reltol=1e-5 vntol=1e-7
 tran 0.1n $&stop_time 0 0.1n
@@ -69,7 +109,7 @@ meas tran window trig v(phi2) val=$&half rise=$&rise td=$&start_time targ v(phi2
 let window_ns = window * 1e9
 
 * SLOW RUN
-alterparam ratio = 8
+alterparam ratio = 4
 alterparam shift = 7n
 alterparam clocks = 3
 reset
@@ -102,10 +142,10 @@ while index < 3
 end
 
 * steps per side, in the order of the input sequence
-let test_samples = tran1.test_samples
-let test_common_worst = tran1.test_common_worst
-let test_summing_worst = tran1.test_summing_worst
-let window_ns = tran1.window_ns
+let test_samples = tran2.test_samples
+let test_common_worst = tran2.test_common_worst
+let test_summing_worst = tran2.test_summing_worst
+let window_ns = tran2.window_ns
 let step = vector(8)
 let step[0] = -0.6
 let step[1] = -0.3

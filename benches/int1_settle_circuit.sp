@@ -139,13 +139,15 @@ cnegative_vrefn negative_vrefn 0 20f ; estimate
 
 xcopy outp outn phi2 settling_copy ratio={ratio} shift={shift} clocks={clocks}
 
-* I1 at zero with the summing nodes, second-stage plates and common-mode control at their levels
-* The control net starts at a straight-line fit of its settled level against the supply at the
-* three corners, and the warm-up clocks settle the common mode and the summing nodes from there.
-* A differential preset here would stop the operating point from converging at slow_cold.
-.ic v(outp)=0.5 v(outn)=0.5 v(xcopy.cmfb)={1.45 * vdd - 0.993}
-+ v(xcopy.xintegrator.ota_inn)=0.2 v(xcopy.xintegrator.ota_inp)=0.2
-+ v(xcopy.xintegrator.bottom_plate_p)=0.2 v(xcopy.xintegrator.bottom_plate_n)=0.2
+* I1, the summing nodes, second-stage plates and common-mode control at their levels
+* The bench gives the starting levels. Its first run starts the control net at a straight-line fit
+* of its settled level against the supply at the three corners, the outputs at 0.5 V and the
+* summing nodes at VREFN. A differential preset of 0.14 V here would stop the operating point from
+* converging at slow_cold, while the millivolt or so that the warm-up leaves on I1 converges.
+.ic v(outp)={common_start + difference_start / 2} v(outn)={common_start - difference_start / 2}
++ v(xcopy.cmfb)={cmfb_start}
++ v(xcopy.xintegrator.ota_inn)={summing_start} v(xcopy.xintegrator.ota_inp)={summing_start}
++ v(xcopy.xintegrator.bottom_plate_p)={summing_start} v(xcopy.xintegrator.bottom_plate_n)={summing_start}
 + v(xcopy.load_plate_p)=0.5 v(xcopy.load_plate_n)=0.5 v(xcopy.dac_plate_p)=0.5 v(xcopy.dac_plate_n)=0.5
 
 * Every node gets 1 Tohm to ground, so that the floating summing and control nets have an
@@ -153,4 +155,5 @@ xcopy outp outn phi2 settling_copy ratio={ratio} shift={shift} clocks={clocks}
 * The KLU solver is used because, at reltol 1e-5 and vntol 1e-7, the default solver finds no
 * operating point at slow_cold and ngspice falls back to a transient start that drops the .ic.
 .options rshunt=1e12 klu
-.save v(outp) v(outn) v(phi2) v(xcopy.vdd) v(xcopy.xintegrator.ota_inn) v(xcopy.xintegrator.ota_inp)
+.save v(outp) v(outn) v(phi2) v(xcopy.vdd) v(xcopy.cmfb) v(xcopy.xintegrator.ota_inn)
++ v(xcopy.xintegrator.ota_inp)

@@ -19,6 +19,10 @@ first integrator settling bench with both runs clocked eight times slower
 .param preset = 0.14
 .param start = {lead + warm * period / 4}
 .param finish = {shift + start + (neutral + (clocks - 1) * ratio) * period + 10n}
+.param common_start = 0.5
+.param cmfb_start = {1.45 * vdd - 0.993}
+.param summing_start = 0.2
+.param difference_start = 0
 .csparam stop_time = {finish}
 .csparam neutral_clocks = {neutral}
 .csparam start_time = {start}
