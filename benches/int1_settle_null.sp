@@ -1,20 +1,22 @@
-first integrator settling bench with both runs clocked eight times slower
+first integrator settling bench with both runs clocked four times slower
 .include circuits/integrator1.sp
 .include circuits/integrator2.sp
 
 * TIMING
-* The deck runs twice with the measured clocks eight times slower, the second run 7 ns later, so
-* that the two runs share no time point and error_pct shows what the bench and the simulator
-* resolve. Both runs take the same warm-up and neutral clocks before the measured steps. The
-* warm-up runs 8 clocks at four times the clock rate. It settles the common mode from its start and
-* the summing nodes, which reach VREFN only through Cs1, by 13% a clock. Each run ends after its
-* second step, the last one that error_pct uses.
+* The deck runs as the settling bench does, a light first run that finds the levels of the slow
+* nets and two measured runs that start from them, but with both measured runs four times slower,
+* the second 7 ns later, so that the two runs share no time point and error_pct shows what the bench
+* and the simulator resolve. The first run takes 32 warm-up clocks at four times the clock rate, at
+* reltol 1e-3 and a 1 ns step. Both measured runs take the same two warm-up clocks and neutral
+* clocks before the measured steps. Each ends after its second step, the last one that error_pct
+* uses.
 .param period = {1/fclk}
-.param ratio = 8
+.param ratio = 4
 .param shift = 0
 .param clocks = 3
 .param lead = 0.1u
-.param warm = 8
+.param warm = 32
+.param short_warm = 2
 .param neutral = 2
 .param preset = 0.14
 .param start = {lead + warm * period / 4}
@@ -28,11 +30,39 @@ first integrator settling bench with both runs clocked eight times slower
 .csparam start_time = {start}
 .csparam vrefn_level = {vrefn}
 .csparam preset_level = {preset}
+.csparam short_warm_clocks = {short_warm}
 
 * ONE RUN, ITS INITIAL STATE AND OPTIONS
 .include benches/int1_settle_circuit.sp
 
 .control
+* FINDING RUN, AS IN THE SETTLING BENCH
+option reltol=1e-3
+tran 0.1n $&start_time 0 1n
+
+* levels at the end of the last warm-up phase 2, the phase in which the measured runs start
+let found_time = start_time - 2n
+let common = (v(outp) + v(outn)) / 2
+let summing = (v(xcopy.xintegrator.ota_inn) + v(xcopy.xintegrator.ota_inp)) / 2
+let difference = v(outp) - v(outn)
+let cmfb_found = 0
+let common_found = 0
+let summing_found = 0
+let difference_found = 0
+meas tran cmfb_found find v(xcopy.cmfb) at=$&found_time
+meas tran common_found find common at=$&found_time
+meas tran summing_found find summing at=$&found_time
+meas tran difference_found find difference at=$&found_time
+if cmfb_found <= 0 | common_found <= 0 | summing_found <= 0
+  echo "Error: the finding run gave no level of the control net, output common mode or summing nodes"
+end
+alterparam cmfb_start = $&cmfb_found
+alterparam common_start = $&common_found
+alterparam summing_start = $&summing_found
+alterparam difference_start = $&difference_found
+alterparam warm = $&short_warm_clocks
+reset
+
 * FIRST SLOW RUN
 option reltol=1e-5 vntol=1e-7
 tran 0.1n $&stop_time 0 0.1n
@@ -94,9 +124,9 @@ while index < 3
 end
 
 * difference of the first two steps, 0.6 V and 0.3 V, between the runs
-let test_samples = tran1.test_samples
-let test_common_worst = tran1.test_common_worst
-let test_summing_worst = tran1.test_summing_worst
+let test_samples = tran2.test_samples
+let test_common_worst = tran2.test_common_worst
+let test_summing_worst = tran2.test_summing_worst
 let step = vector(2)
 let step[0] = -0.6
 let step[1] = -0.3
