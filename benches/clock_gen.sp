@@ -41,7 +41,8 @@ set noaskquit
 save clk vdd_real#branch vdd_heavy#branch
 + heavy_phi1 heavy_phi1b heavy_phi1d heavy_phi1db heavy_phi2 heavy_phi2b heavy_phi2d heavy_phi2db
 + real_phi1 real_phi1b real_phi1d real_phi1db real_phi2 real_phi2b real_phi2d real_phi2db
-tran 20p 620n 0 20p
+* Steps of up to 50 ps give every edge, gap and width within 0.6% of steps of up to 20 ps.
+tran 20p 620n 0 50p
 
 * measurement window
 * The second clock cycle is measured, after the first has set both latches.
