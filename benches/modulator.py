@@ -39,8 +39,7 @@ class Settings:
     print_step: float = 10e-9
     # caps of the step guard in s (benches/step_guard.va)
     guard: dict = field(default_factory=lambda: {
-        "start_step": 2e-9, "window": 10e-9, "step": 0.1e-9, "fine_window": 2e-9, "fine_step": 0.05e-9,
-        "rising_window": 6e-9, "rising_step": 0.05e-9})
+        "start_step": 2e-9, "fine_window": 2e-9, "fine_step": 0.05e-9, "step": 0.1e-9})
 
 
 # reltol sets Newton's convergence tolerance, and reltol times trtol the truncation-error tolerance.
@@ -143,11 +142,10 @@ vclock clock_source 0 pulse(0 {vdd} {RAMP} 1n 1n {period / 2 - 1e-9} {period})
 rclock clock_source clk 50
 
 * TIME-STEP GUARD
-* The guard caps the time step for 10 ns after every clock edge, more finely where the clock
-* generator and the comparator switch, and wherever a gate of theirs or of the DAC drive is between
-* the rails. Longer steps across that switching let Newton's iterates run away, because the kit's
-* PSP model has no voltage limiting. A run that overflowed to NaN stopped with a time step too small,
-* as ngspice retries from the NaN.
+* The guard caps the time step for 2 ns after every clock edge and wherever a gate of the clock
+* generator, the comparator or the DAC drive is between the rails. Longer steps across that
+* switching let Newton's iterates run away, because the kit's PSP model has no voltage limiting. A
+* run that overflowed to NaN stopped with a time step too small, as ngspice retries from the NaN.
 {guard_lines(settings, period, logic, slow)}
 
 * INPUT, 1 KOHM PER SIDE

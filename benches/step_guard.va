@@ -1,7 +1,8 @@
 `include "disciplines.vams"
 
-// Caps the time step where the circuit switches, without adding a breakpoint. The kit's PSP model
-// has no voltage limiting, so a long step across a switching gate lets Newton's iterates run away.
+// Caps the time step where the circuit switches, without adding a breakpoint: just after each clock
+// edge, and while a watched gate is between the rails. The kit's PSP model has no voltage limiting,
+// so a long step across a switching gate lets Newton's iterates run away.
 // The terminals carry no current. Unused watched terminals go to ground.
 module step_guard(clk, vdd, logic, slow);
     inout clk, vdd;
@@ -16,14 +17,11 @@ module step_guard(clk, vdd, logic, slow);
     parameter real delay = 1e-6 from [0:inf);
     // supply ramp before the first edge
     parameter real start_step = 2e-9 from (0:inf);
-    // after both edges
-    parameter real window = 10e-9 from [0:inf);
-    parameter real step = 0.1e-9 from (0:inf);
+    // after both edges, and while a logic node is between the rails
     parameter real fine_window = 2e-9 from [0:inf);
     parameter real fine_step = 0.05e-9 from (0:inf);
-    // after rising edges, while the comparator regenerates
-    parameter real rising_window = 6e-9 from [0:inf);
-    parameter real rising_step = 0.05e-9 from (0:inf);
+    // while a slow node is between the rails
+    parameter real step = 0.1e-9 from (0:inf);
     // a node is between the rails from this fraction of the supply to one less it
     parameter real margin = 0.05 from (0:0.5);
     real rising, falling, next_edge, bound, low, high;
@@ -40,14 +38,10 @@ module step_guard(clk, vdd, logic, slow);
             bound = min(start_step, delay - $abstime + fine_step);
         else begin
             bound = next_edge + fine_step;
-            if (rising < window || falling < window)
-                bound = min(bound, step);
             if (rising < fine_window || falling < fine_window)
                 bound = min(bound, fine_step);
-            if (rising < rising_window)
-                bound = min(bound, rising_step);
         end
-        // switching gates, such as a comparator that resolves late, once the supply is up
+        // switching gates, once the supply is up
         low = margin * V(vdd);
         high = (1 - margin) * V(vdd);
         if ($abstime >= delay) begin

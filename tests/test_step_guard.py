@@ -46,10 +46,8 @@ def test_the_caps_after_each_edge(tmp_path):
     rising, falling = 0.0, PERIOD / 2
     assert largest(time, 0, 1.99e-9, rising) == pytest.approx(0.05e-9, rel=1e-3)
     assert largest(time, 0, 1.99e-9, falling) == pytest.approx(0.05e-9, rel=1e-3)
-    assert largest(time, 2e-9, 5.9e-9, rising) == pytest.approx(0.05e-9, rel=1e-3)
-    assert largest(time, 2e-9, 9.9e-9, falling) == pytest.approx(0.1e-9, rel=1e-3)
-    assert largest(time, 6e-9, 9.9e-9, rising) == pytest.approx(0.1e-9, rel=1e-3)
-    assert largest(time, 12e-9, PERIOD / 2 - 1e-9, rising) > 5e-9
+    assert largest(time, 2.5e-9, PERIOD / 2 - 1e-9, rising) > 5e-9
+    assert largest(time, 2.5e-9, PERIOD / 2 - 1e-9, falling) > 5e-9
 
 
 def test_the_supply_ramp_is_capped(tmp_path):
@@ -70,14 +68,23 @@ def test_no_step_passes_an_edge_by_more_than_the_fine_step(tmp_path):
     ("step=0.05n fine_step=0.1n", 0.05e-9),
     ("step=0.1n fine_step=0.05n", 0.05e-9),
 ])
-def test_the_smallest_cap_holds_where_windows_overlap(tmp_path, parameters, cap):
-    time = steps(tmp_path, parameters + " rising_window=0")
-    assert largest(time, 0, 1.99e-9, PERIOD / 2) == pytest.approx(cap, rel=1e-3)
+def test_the_smallest_cap_holds_where_caps_overlap(tmp_path, parameters, cap):
+    # a slow node between the rails during the window after each edge
+    time = steps(tmp_path, parameters, stop=5e-6, sources=CROSSING, slow=["node"])
+    after = (time[:-1] - DELAY) % (PERIOD / 2)
+    inside = between_the_rails_anywhere(time[:-1]) & (after < 1.99e-9)
+    assert inside.sum() > 100
+    assert np.diff(time)[inside].max() == pytest.approx(cap, rel=1e-3)
 
 
 # WATCHED NODES
 # A node ramps slowly across the rails from 3.9 to 4.9 us, with no breakpoint in between.
 CROSSING = "vnode node 0 pwl(0 0 3.9u 0 4.9u 1.2)"
+
+
+def between_the_rails_anywhere(time):
+    level = np.clip((time - 3.9e-6) / 1e-6, 0, 1) * 1.2
+    return (level > 0.07 * 1.2) & (level < 0.93 * 1.2)
 
 
 def between_the_rails(time):
