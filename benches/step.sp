@@ -43,6 +43,23 @@ rinn inn_source inn 1k
 xdut vdd 0 clk inp inn vrefp vrefn bit chudsm
 cbit bit 0 20f ; next stage input, estimate
 
+* TIME-STEP GUARD AND OPTIONS, AS IN THE MODULATOR DECK
+* The step guard caps the step for 2 ns after each clock edge and while a watched gate is between
+* the rails, and the options hold Newton's tolerance tight (benches/modulator.py, note on the
+* deck's numerical floor). The watched nodes are those that the modulator bench checks against
+* the netlists.
+nguard clk vdd clk bit xdut.xclock.clk_b xdut.xclock.phi1_off xdut.xclock.phi2_off xdut.xclock.nand1
++ xdut.xclock.nand2 xdut.xclock.phase1_on xdut.xclock.phase1_on_b xdut.xclock.phase1_late
++ xdut.xclock.phase1_late_b xdut.xclock.phase2_on xdut.xclock.phase2_on_b xdut.xclock.phase2_late
++ xdut.xclock.phase2_late_b xdut.xcomparator.set_b xdut.xcomparator.reset_b xdut.xcomparator.set
++ xdut.xcomparator.reset xdut.xcomparator.set_latch_b xdut.xcomparator.reset_latch_b xdut.phi1 xdut.phi1b
++ xdut.phi1d xdut.phi1db xdut.phi2 xdut.phi2b xdut.phi2d xdut.phi2db xdut.bit_b xdut.positive_vrefp_b
++ xdut.positive_vrefn xdut.negative_vrefp_b xdut.negative_vrefn 0 0 0 0 0 0
++ xdut.xclock.phase1_rc_b xdut.xclock.phase2_rc_b 0 0 step_guard_model
+.model step_guard_model step_guard period={period} delay={ramp} start_step=2n fine_window=2n fine_step=0.05n
++ step=0.1n
+.options method=trap reltol=1e-4 trtol=70 abstol=1e-12 klu rshunt=1e12
+
 * The run starts with the supply at 0 V, where the operating point can come from ngspice's
 * transient fallback. The figures are read from the input step on, 20 clocks after the ramp.
 .tran {period / 100} {finish}

@@ -12,6 +12,9 @@ first transistor cut, which read the netlists and waveforms and ran the benches 
 at other inputs and corners. Each case is kept below with the fix we made and the test or run that
 covers it, and with the landing that brings that test. Case 20 changed the OTA inside its cell and
 no loop coefficient, common-mode level or block boundary, so it had no fresh review of the plan.
+Cases 24 to 27 come from a later review of the landed circuits, which ran one open-loop simulation
+of the first integrator and numpy runs of the loop, and found that the modulator deck's own error
+could explain the third harmonic of the long sine run. They changed benches and the deck only.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +210,38 @@ no loop coefficient, common-mode level or block boundary, so it had no fresh rev
        status is that of the simulation. A failed simulation makes the command exit non-zero.
      - ``make modulator`` on a fresh clone. The tests of ``benches/modulator.py`` cover a failed
        simulation. In this landing.
+   * - 24
+     - The modulator deck (trapezoidal, reltol 1e-3, abstol 1e-10, breakpoint marks) moved the change
+       of I1 by about 26 uV RMS a clock against a gear deck at reltol 1e-4. In the ideal loop an
+       odd-order error of 7 uV a clock gives -76 dBc at -6 dBFS, so the long sine run could not tell
+       the circuit's distortion from the deck's.
+     - high
+     - Newton's tolerance set the floor, not the truncation error. The deck now runs reltol 1e-4 with
+       trtol 70, which keeps the truncation tolerance where it was, and abstol 1e-12 (note on the
+       deck's numerical floor). The same deck serves the density runs and the sine run.
+     - The floor bench (``make floor``) measures the first integrator open loop on the ideal loop's
+       input and bits, clock by clock, against a reference that no longer moves when tightened
+       (note on the deck's numerical floor, note on the sine run). In this landing.
+   * - 25
+     - CI took 48 min on 8 cores and its benches about 296 core-minutes, most of it the 18 modulator
+       runs at about 600 points a clock. A 2-core machine would pass the 120-minute limit.
+     - high
+     - A Verilog-A step guard caps the step for 2 ns after each clock edge and while a gate of the
+       clock generator, comparator or DAC drive is between the rails, in place of the breakpoint
+       marks. The settling benches start from levels found by a light first run, and the planted Cd2
+       fault reruns the model at one corner.
+     - The run-cost note, with the CI run's wall time and the summed time of its benches, which
+       ``.ci/run`` prints. In this landing.
+   * - 26
+     - With the marks gone, nothing showed that Newton's iterates stay bounded. A guard sized by time
+       windows alone let them reach 3.9 V at ff, 1.32 V and -40 C, and 29 V at ss, 1.08 V and -40 C
+       with fast passives, where the comparator resolved 14 ns after the clock edge and switched the
+       DAC gates outside every window.
+     - high
+     - A preloaded library records the largest terminal voltage of every PSP evaluation
+       (``benches/newton_watch.c``), and the guard also watches the gates, so a late decision is
+       capped too (note on the modulator's time-step stops).
+     - The project rows ``newton_iterate_peak`` and ``newton_iterate_peak_mismatch`` hold every
+       ``modulator`` run of the sign-off to 3 V, and a run of the modulator bench at the six crossings
+       of the specification's ranges is recorded in the note on the crossings. In this landing.
+

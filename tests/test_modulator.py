@@ -364,3 +364,18 @@ def test_a_flat_record_cannot_be_compared():
     stream, i1, i2, inputs = ideal_record()
     with pytest.raises(modulator.MeasurementError):
         modulator.agreement(stream, i1, np.zeros_like(i2), inputs, 0.6, loop.drawn_units())
+
+
+# THE STEP BENCH'S COPY OF THE GUARD
+
+def test_the_step_bench_watches_the_same_nodes(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text()
+                               for cell in ("cgm_bias", "ota", "comparator", "clock_gen", "dac_drive")))
+    paths = {"clock_gen": "xdut.xclock.", "comparator": "xdut.xcomparator.", "chudsm": "xdut."}
+    logic, slow = modulator.guard_nodes((cells, ROOT / "circuits" / "chudsm.sp"), paths, top=("clk", "bit"))
+    expected = modulator.guard_lines(modulator.DECK, PERIOD, logic, slow).splitlines()[0].split()
+    text = (ROOT / "benches" / "step.sp").read_text().replace("\n+", " ")
+    found = next(line for line in text.splitlines() if line.startswith("nguard")).split()
+    assert found == expected
+    assert f".options {modulator.DECK.options}" in text

@@ -16,3 +16,18 @@ With the fix error_pct reads 0.008% at typical.
 ## Run
 
 `int1_settle` at typical, on the schematic.
+
+## Later change
+
+The deck later grew to 32 warm-up clocks (note on the SNDR at fast_hot) and took about 5 minutes a
+corner. It now runs three times. A first run at reltol 1e-3 replays the 32 warm-up clocks and
+finds the levels of the control net, the output common mode, I1 and the summing nodes. The two
+measured runs start from those levels with two warm-up clocks each, at the same reltol 1e-5, vntol
+1e-7 and 0.1 ns step as before, and the slow run is clocked four times slower in place of eight.
+With a time constant near 8 ns, four times the phase still leaves the slow copy settled far below
+the microvolt. Against the old deck, error_pct moved by at most 0.0004 points and the charge
+nonlinearity by at most 0.00012 points at typical, slow_cold and fast_hot, and at the two
+crossings that keep rows (ss at 1.32 V and -40 C, ff at 1.08 V and 125 C). Each run takes 115 to
+140 s of one core in place of 279 to 324 s (`signoff sim signoff/chudsm.toml int1_settle`, extracted
+OTA, on a machine shared with other simulations). Eight times slower on the new start gave error_pct
+within 0.0006 points of four times.
