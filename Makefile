@@ -4,7 +4,7 @@ SIGNOFF := signoff
 CONFIG := signoff/chudsm.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup modulator test signoff model sine plots gm timing transfer switches step crossings layout extracted layout-plot clean
+.PHONY: all setup modulator test signoff model sine floor plots gm timing transfer switches step crossings layout extracted layout-plot clean
 
 all: test
 
@@ -35,6 +35,10 @@ model: extracted
 sine: extracted
 	$(SIGNOFF) sim $(CONFIG) sine --corner typical --samples 0 --out build/sine
 	$(PYTHON) doc/plot_spectrum.py build/sine/spec/sine/typical build/model/spec/model/typical doc/spectrum.png
+
+# The numerical floor of the modulator deck's settings, three ngspice runs at a time.
+floor: extracted
+	$(SIGNOFF) sim $(CONFIG) floor --corner typical --samples 0 --out build/floor
 
 timing: extracted
 	$(SIGNOFF) sim $(CONFIG) modulator_timing --corner typical
