@@ -57,17 +57,35 @@ class Setting:
     options: str
     lines: tuple = ()
     maximum_step: float | None = None
+    print_step: float = PRINT_STEP
 
 
-def mark_lines(period):
-    """The modulator deck's time-step marks: a flat source with a corner every 0.2 ns for 10 ns after each clock edge."""
-    marks = " ".join(f"{time:.12g} 0" for time in modulator.edge_marks(period))
+def mark_lines(period, spacing=0.2e-9, window=10e-9):
+    """The time-step marks of the modulator deck before the step guard: a flat source with a corner
+    every 0.2 ns for 10 ns after each clock edge."""
+    count = int(round(window / spacing))
+    times = [edge + index * spacing for edge in (0, period / 2) for index in range(count + 1)] + [period]
+    marks = " ".join(f"{time:.12g} 0" for time in times)
     return (f"vmarks marks 0 pwl({marks}) r=0 td={modulator.RAMP:g}", "rmarks marks 0 1k")
 
 
-def settings(period):
+# Gates of this deck that the step guard watches, beyond those of the clock generator. The bit and
+# its complement come from sources here, in place of the comparator.
+WATCHED_TOP = ("clk", "q", "qb", "phi1", "phi1b", "phi1d", "phi1db", "phi2", "phi2b", "phi2d", "phi2db",
+               "positive_vrefp_b", "positive_vrefn", "negative_vrefp_b", "negative_vrefn")
+
+
+def guard(period, netlist, deck_settings=modulator.DECK):
+    """The modulator deck's step guard on this deck's clock generator and DAC gates."""
+    logic, slow = modulator.guard_nodes((netlist,), {"clock_gen": "xclock."}, top=WATCHED_TOP)
+    return tuple(modulator.guard_lines(deck_settings, period, logic, slow).splitlines())
+
+
+def settings(period, netlist):
     """Every setting the bench knows, by name: the reference ladder, then the candidates."""
     marks = mark_lines(period)
+    lines = guard(period, netlist)
+    deck = modulator.DECK
     ladder = [
         Setting("ladder1", "gear, reltol 1e-5, vntol 1e-7, maximum step 0.1 ns",
                 "method=gear reltol=1e-5 vntol=1e-7 klu", (), 0.1e-9),
@@ -81,37 +99,18 @@ def settings(period):
                 "method=gear reltol=1e-7 vntol=1e-8 abstol=1e-14 chgtol=1e-16 trtol=1 klu", (), 0.025e-9),
     ]
     candidates = [
-        Setting("deck", "the modulator deck: trapezoidal, reltol 1e-3, abstol 1e-10, marks",
+        Setting("deck", f"the modulator deck: {deck.options}, step guard", deck.options, lines,
+                print_step=deck.print_step),
+        Setting("deck_before", "the modulator deck before the guard: trapezoidal, reltol 1e-3, abstol 1e-10, marks",
                 "method=trap reltol=1e-3 abstol=1e-10 klu", marks),
-        Setting("trap4", "trapezoidal, reltol 1e-4, abstol 1e-10, marks",
-                "method=trap reltol=1e-4 abstol=1e-10 klu", marks),
-        Setting("trap5", "trapezoidal, reltol 1e-5, abstol 1e-10, marks",
-                "method=trap reltol=1e-5 abstol=1e-10 klu", marks),
-        Setting("gear4", "gear, reltol 1e-4, abstol 1e-10, marks",
-                "method=gear reltol=1e-4 abstol=1e-10 klu", marks),
-        Setting("gear5", "gear, reltol 1e-5, abstol 1e-10, marks",
-                "method=gear reltol=1e-5 abstol=1e-10 klu", marks),
-        Setting("trap4_vntol7", "trapezoidal, reltol 1e-4, vntol 1e-7, abstol 1e-10, marks",
-                "method=trap reltol=1e-4 vntol=1e-7 abstol=1e-10 klu", marks),
-        Setting("trap4_abstol12", "trapezoidal, reltol 1e-4, abstol 1e-12, marks",
-                "method=trap reltol=1e-4 abstol=1e-12 klu", marks),
-        Setting("trap3_trtol1", "trapezoidal, reltol 1e-3, abstol 1e-10, trtol 1, marks",
-                "method=trap reltol=1e-3 abstol=1e-10 trtol=1 klu", marks),
-        Setting("trap4_step500p", "trapezoidal, reltol 1e-4, abstol 1e-10, maximum step 0.5 ns, marks",
-                "method=trap reltol=1e-4 abstol=1e-10 klu", marks, 0.5e-9),
+        Setting("guard_reltol3", "step guard, trapezoidal, reltol 1e-3, abstol 1e-10",
+                "method=trap reltol=1e-3 abstol=1e-10 klu", lines, print_step=deck.print_step),
+        Setting("guard_abstol10", "step guard, trapezoidal, reltol 1e-4, trtol 70, abstol 1e-10",
+                "method=trap reltol=1e-4 trtol=70 abstol=1e-10 klu", lines, print_step=deck.print_step),
+        Setting("guard_reltol5", "step guard, trapezoidal, reltol 1e-5, trtol 700, abstol 1e-12",
+                "method=trap reltol=1e-5 trtol=700 abstol=1e-12 klu", lines, print_step=deck.print_step),
         Setting("gear4_step1n", "gear, reltol 1e-4, maximum step 1 ns, marks",
                 "method=gear reltol=1e-4 klu", marks, 1e-9),
-        # Without the marks the step control is the truncation error alone. A long run can then
-        # stop on a Newton iteration that runs away (note on the modulator's time-step stops), so
-        # these show what a step control that adds no breakpoints leaves, not a deck to use.
-        Setting("deck_free", "trapezoidal, reltol 1e-3, abstol 1e-10, no marks",
-                "method=trap reltol=1e-3 abstol=1e-10 klu"),
-        Setting("trap4_free", "trapezoidal, reltol 1e-4, abstol 1e-10, no marks",
-                "method=trap reltol=1e-4 abstol=1e-10 klu"),
-        Setting("trap5_free", "trapezoidal, reltol 1e-5, abstol 1e-10, no marks",
-                "method=trap reltol=1e-5 abstol=1e-10 klu"),
-        Setting("gear5_free", "gear, reltol 1e-5, abstol 1e-10, no marks",
-                "method=gear reltol=1e-5 abstol=1e-10 klu"),
     ]
     return {setting.name: setting for setting in ladder + candidates}
 
@@ -122,8 +121,7 @@ def settings(period):
 # last two rungs take 12,000 and 26,000 points a clock, so they are left out of the default run.
 LADDER = ("ladder1", "ladder2", "ladder3")
 REFERENCE = "ladder2"
-CANDIDATES = ("deck", "trap4", "trap5", "gear4", "gear5", "trap4_vntol7", "trap4_abstol12", "trap3_trtol1",
-              "trap4_step500p", "gear4_step1n", "deck_free", "trap4_free", "trap5_free", "gear5_free")
+CANDIDATES = ("deck", "deck_before", "guard_reltol3", "guard_abstol10", "guard_reltol5", "gear4_step1n")
 
 
 # IDEAL LOOP AND SEGMENTS
@@ -275,7 +273,7 @@ ci1n outn 0 10f ; estimate
 * The shunts give floating nets a DC path, and the run starts from every node at zero, as the
 * modulator deck does. Points are kept from the phase 2 before the segment.
 .options rshunt=1e12 {setting.options}
-.tran {PRINT_STEP:g} {stop:.12g} {saved:.12g}{maximum} uic
+.tran {setting.print_step:g} {stop:.12g} {saved:.12g}{maximum} uic
 .save v(phi1) v(q) v(outp) v(outn)
 
 .control
@@ -546,7 +544,11 @@ def main(argv=None):
     except (KeyError, ValueError) as error:
         print(f"floor bench failed: the corner is not set ({error})", file=sys.stderr)
         return 1
-    known = settings(1 / fclk)
+    try:
+        known = settings(1 / fclk, corner[1])
+    except modulator.MeasurementError as error:
+        print(f"floor bench failed: {error}", file=sys.stderr)
+        return 1
     ladder, candidates = names(args.ladder), names(args.candidates)
     if unknown := [name for name in ladder + candidates if name not in known]:
         parser.error(f"unknown settings {unknown}")

@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 import floor  # noqa: E402
 import modulator  # noqa: E402
 
@@ -198,15 +199,35 @@ def test_warm_start_without_room_fails():
         floor.warm_start(np.ones(100), 20)
 
 
-def test_deck_setting_is_the_modulator_deck():
-    modulator_deck = modulator.deck("header", "netlist", 24, 1 / PERIOD, 0.5, 1.2, "table")
+@pytest.fixture
+def netlist(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text()
+                               for cell in ("cgm_bias", "ota", "comparator", "clock_gen", "dac_drive")))
+    return cells
+
+
+def test_deck_setting_is_the_modulator_deck(netlist):
+    modulator_deck = modulator.deck("header", netlist, 24, 1 / PERIOD, 0.5, 1.2, "table")
     options = next(line for line in modulator_deck.splitlines() if line.startswith(".options")).split()[1:]
-    setting = floor.settings(PERIOD)["deck"]
-    assert sorted(options) == sorted(["rshunt=1e12"] + setting.options.split())
-    assert setting.maximum_step is None
-    assert setting.lines[0].split(" r=0")[0] in modulator_deck
+    setting = floor.settings(PERIOD, netlist)["deck"]
+    assert options == setting.options.split()
+    assert setting.maximum_step is None and setting.print_step == modulator.DECK.print_step
+    model = next(line for line in modulator_deck.splitlines() if line.startswith(".model step_guard_model"))
+    assert setting.lines[1] == model
     transient = next(line for line in modulator_deck.splitlines() if line.startswith(".tran")).split()
-    assert transient[1] == "2n" and floor.PRINT_STEP == 2e-9
+    assert float(transient[1]) == pytest.approx(setting.print_step)
+
+
+def test_the_guard_watches_this_deck_s_gates(netlist):
+    words = floor.settings(PERIOD, netlist)["deck"].lines[0].split()
+    assert {"clk", "q", "qb", "xclock.nand1", "phi2d", "negative_vrefn"} <= set(words)
+    assert "xclock.phase1_rc_b" in words[-6:]
+
+
+def test_a_missing_netlist_fails_the_settings(tmp_path):
+    with pytest.raises(modulator.MeasurementError):
+        floor.settings(PERIOD, tmp_path / "absent.spice")
 
 
 def test_maximum_step_and_extra_lines_reach_the_deck():
@@ -226,8 +247,8 @@ def test_every_rung_is_measured_against_the_next_and_candidates_against_the_refe
     assert pairs == [("a", "b"), ("b", "c"), ("x", "b"), ("y", "b")]
 
 
-def test_every_named_setting_exists():
-    known = floor.settings(PERIOD)
+def test_every_named_setting_exists(netlist):
+    known = floor.settings(PERIOD, netlist)
     assert set(floor.LADDER) <= set(known) and set(floor.CANDIDATES) <= set(known)
     assert floor.REFERENCE in floor.LADDER[:-1]
 
