@@ -75,6 +75,7 @@ def main(argv=None):
 
     figure, axis = plt.subplots(figsize=(7, 3.6))
     axis.semilogx(frequency[1:], density(model)[1:], linewidth=0.7, label="model, same input and length")
+    axis.semilogx(frequency[1:], density(silent)[1:], linewidth=0.7, color="grey", label="model without noise")
     axis.semilogx(frequency[1:], density(circuit)[1:], linewidth=0.7, label="transistors, extracted OTA")
     axis.axvline(CLOCK / (2 * OSR), color="grey", linestyle=":")
     axis.set_xlabel("frequency (Hz)")

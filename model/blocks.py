@@ -306,6 +306,38 @@ def wire_loads():
     return "\n".join(clocks + drives)
 
 
+def integrator_circuit():
+    """The first integrator with its bias, clock generator and DAC drive, loaded by the second stage's
+    sampling capacitors as drawn, its summing node taken as VREFN. The bit comes in on q and qb."""
+    return f"""* BLOCKS
+xbias vdd 0 ota1_bias vdd cgm_bias
+xclock clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 clock_gen
+xdac q qb phi2d vdd 0 positive_vrefp_b positive_vrefn negative_vrefp_b negative_vrefn dac_drive
+xintegrator inp inn outp outn phi1 phi1b phi1d phi1db phi2 phi2b
++ positive_vrefp_b positive_vrefn negative_vrefp_b negative_vrefn vrefp vrefn ota1_bias cmfb vdd 0 integrator1
+
+* SECOND-STAGE SAMPLING LOAD, ITS SUMMING NODE TAKEN AS VREFN
+xload_p outp load_plate_p phi1d phi1db vdd 0 output_switch
+xload_n outn load_plate_n phi1d phi1db vdd 0 output_switch
+xload_short load_plate_n load_plate_p phi2d phi2db vdd 0 output_switch
+{load_capacitors("load_bottom", "load_plate", 7)}
+cload_plate_p load_plate_p 0 3f ; estimate, as in integrator2
+cload_plate_n load_plate_n 0 3f ; estimate, as in integrator2
+xload_dac_p outp dac_plate_p phi1d phi1db vdd 0 output_switch
+xload_dac_n outn dac_plate_n phi1d phi1db vdd 0 output_switch
+xload_vrefp_p dac_plate_p vrefp positive_vrefp_b vdd stage2_vrefp_switch
+xload_vrefn_p dac_plate_p vrefn positive_vrefn 0 stage2_vrefn_switch
+xload_vrefp_n dac_plate_n vrefp negative_vrefp_b vdd stage2_vrefp_switch
+xload_vrefn_n dac_plate_n vrefn negative_vrefn 0 stage2_vrefn_switch
+{load_capacitors("load_bottom", "dac_plate", 3)}
+cload_dac_plate_p dac_plate_p 0 1.2f ; estimate, as in integrator2
+cload_dac_plate_n dac_plate_n 0 1.2f ; estimate, as in integrator2
+xload_bottom_p load_bottom_p vrefn phi1 0 stage2_bottom_switch
+xload_bottom_n load_bottom_n vrefn phi1 0 stage2_bottom_switch
+xload_summing_p load_bottom_p vrefn phi2 0 stage2_summing_switch
+xload_summing_n load_bottom_n vrefn phi2 0 stage2_summing_switch"""
+
+
 def step_deck(header, netlist, table_name):
     clocks = step_schedule()
     begin = starts(clocks)
@@ -365,33 +397,7 @@ rbit bit_source q 100
 binverse_bit inverse_bit_source 0 v = v(vdd) * (1 - v(bit_pattern))
 rinverse_bit inverse_bit_source qb 100
 
-* BLOCKS
-xbias vdd 0 ota1_bias vdd cgm_bias
-xclock clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 clock_gen
-xdac q qb phi2d vdd 0 positive_vrefp_b positive_vrefn negative_vrefp_b negative_vrefn dac_drive
-xintegrator inp inn outp outn phi1 phi1b phi1d phi1db phi2 phi2b
-+ positive_vrefp_b positive_vrefn negative_vrefp_b negative_vrefn vrefp vrefn ota1_bias cmfb vdd 0 integrator1
-
-* SECOND-STAGE SAMPLING LOAD, ITS SUMMING NODE TAKEN AS VREFN
-xload_p outp load_plate_p phi1d phi1db vdd 0 output_switch
-xload_n outn load_plate_n phi1d phi1db vdd 0 output_switch
-xload_short load_plate_n load_plate_p phi2d phi2db vdd 0 output_switch
-{load_capacitors("load_bottom", "load_plate", 7)}
-cload_plate_p load_plate_p 0 3f ; estimate, as in integrator2
-cload_plate_n load_plate_n 0 3f ; estimate, as in integrator2
-xload_dac_p outp dac_plate_p phi1d phi1db vdd 0 output_switch
-xload_dac_n outn dac_plate_n phi1d phi1db vdd 0 output_switch
-xload_vrefp_p dac_plate_p vrefp positive_vrefp_b vdd stage2_vrefp_switch
-xload_vrefn_p dac_plate_p vrefn positive_vrefn 0 stage2_vrefn_switch
-xload_vrefp_n dac_plate_n vrefp negative_vrefp_b vdd stage2_vrefp_switch
-xload_vrefn_n dac_plate_n vrefn negative_vrefn 0 stage2_vrefn_switch
-{load_capacitors("load_bottom", "dac_plate", 3)}
-cload_dac_plate_p dac_plate_p 0 1.2f ; estimate, as in integrator2
-cload_dac_plate_n dac_plate_n 0 1.2f ; estimate, as in integrator2
-xload_bottom_p load_bottom_p vrefn phi1 0 stage2_bottom_switch
-xload_bottom_n load_bottom_n vrefn phi1 0 stage2_bottom_switch
-xload_summing_p load_bottom_p vrefn phi2 0 stage2_summing_switch
-xload_summing_n load_bottom_n vrefn phi2 0 stage2_summing_switch
+{integrator_circuit()}
 
 * estimated wire loads as in the modulator
 {wire_loads()}

@@ -12,7 +12,9 @@ gain with its outputs at the swing at 125 C.
 Every block is transistors in hand-written SPICE on the kit's devices. The first OTA with its CMFB
 is drawn by a klayout.db script, and every bench simulates its extracted netlist. A Python model of
 the loop (`model/`), whose parameters are simulated at each corner in the same run, gives the peak
-SNDR and is checked against the transistor modulator.
+SNDR and is checked against the transistor modulator. The whole-modulator deck caps its time step
+with a Verilog-A step guard where the circuit switches, and a preloaded library records the largest
+terminal voltage of every Newton iteration, because the kit's PSP model has no voltage limiting.
 
 ## Block diagram
 
@@ -99,11 +101,12 @@ with the packages in `requirements.txt` first.
 | Command | What it does |
 |---|---|
 | `make modulator` | draws and extracts the first OTA, then runs the whole modulator once at typical (nominal devices) and prints density, supply current, I1 and its agreement with the model. It ends with status 0 when the run completes and non-zero when a simulation fails |
-| `make test` | runs the tests of our own measurements, the model, the layout rule script and the netlist merge (`pytest`) |
+| `make test` | runs the tests of our own measurements, the model, the step guard, the Newton watch, the layout rule script and the netlist merge (`pytest`) |
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
-KLayout with its Python module, Magic and Netgen (for signoff's LVS and extraction), GNU make,
-patch, Python 3.11 with venv, and `signoff`, the sign-off command. `signoff run
+OpenVAF (for the step guard), a C compiler (for the Newton watch), KLayout with its Python module,
+Magic and Netgen (for signoff's LVS and extraction), GNU make, patch, Python 3.11 with venv, and
+`signoff`, the sign-off command. `signoff run
 signoff/chudsm.toml` (or `make signoff`) judges every row of the specification at every corner, and
 `signoff run signoff/ota.toml` the drawn OTA alone. The last line of each is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
@@ -111,6 +114,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 
 | Target | What it does |
 |---|---|
+| `make aids` | compiles the step guard (`build/step_guard.osdi`) and the Newton watch (`build/newton_watch.so`) |
+| `make floor` | the modulator deck's numerical floor: the first integrator open loop on the ideal loop's input and bits, each deck setting against a converged reference, several hours on three cores (note on the deck's numerical floor) |
 | `make layout` | runs `layout/ota.py`, which writes `build/layout/ota.gds` |
 | `make extracted` | extracts the OTA with `signoff extract` and merges its parallel fingers for the modulator benches |
 | `make layout-plot` | draws `doc/ota_layout.png` |
@@ -139,10 +144,10 @@ run-cost note has the measurement).
 | Folder | Content |
 |---|---|
 | `circuits/` | one leaf block a file, then the integrators and the top level |
-| `benches/` | ngspice decks, and the modulator command bench |
+| `benches/` | ngspice decks, the modulator and floor command benches, the step guard (Verilog-A) and the Newton watch (C) |
 | `model/` | the loop model, the block simulations that give its parameters, and the `model` command bench |
 | `layout/` | the klayout.db script of the OTA, its plot, our own rule script and the netlist merge |
 | `signoff/` | the two configurations, the copied locked limits and the list of open items |
 | `crossings/` | the configuration of the crossing corners |
 | `tests/` | tests of the modulator measurement, the model and its block simulations, the rule script and the netlist merge, with `cases/` and planted `faults/` |
-| `doc/` | datasheet, design review, run cost, switch results, DC transfer, crossings, sine run, plots with their scripts, and one note for each design failure |
+| `doc/` | datasheet, design review, run cost with its summing script, switch results, DC transfer, crossings, sine run, plots with their scripts, and one note for each design failure |

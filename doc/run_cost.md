@@ -80,3 +80,47 @@ which the Cd2 fault's three model runs take most), and the `ota` configuration a
 the 30-minute aim. The modulator runs that the locked rows ask for and the model bench with its
 fault reruns make most of it. The planted Cd2 fault brought the model's peak SNDR to 49.0 to 50.3 dB,
 with I1 and I2 at their clip levels.
+
+## Step guard and tighter Newton tolerance
+
+The review that measured the deck's numerical floor (note on the deck's numerical floor) also
+found the sign-off too slow to land on a 2-core machine. The CI run of commit f8400d6 took 48 min
+17 s on 8 cores, and its benches added up to about 296 core-minutes, of which the 18 modulator runs
+took 199. We made four changes:
+
+- The modulator deck's breakpoint marks gave way to a step guard (note on the modulator's time-step
+  stops). The deck now takes 340 to 450 points a clock in place of about 640, at a few percent more
+  time a point for the tighter Newton tolerance.
+- The settling benches (`int1_settle`, `int1_settle_null`) find the slow nets' levels in a light
+  first run and start the two measured runs there, with two warm-up clocks in place of 32 (note on
+  the settling bench's unsettled start). A run takes 115 to 140 s of one core in place of 279 to
+  324 s.
+- The `step` bench runs on the modulator deck's guard and options, about 170 s a corner in place of
+  about 300 s. Its row figure, the second stage's summing common mode, moved by at most 1.8%
+  (0.0117829 to 0.01168 V at fast_hot, 0.0129701 to 0.012968 V at typical, 0.00945791 to
+  0.0092921 V at slow_cold). Its printed peaks of I1 and I2 moved by up to 15%, because the bits
+  after the step differ.
+- The planted Cd2 fault reruns the model bench at typical alone (row `sndr_typical`), once in place
+  of three times.
+- `ota_ac`, `ota_open_loop` and `clock_gen` take longer steps where their figures did not move by
+  more than 0.01 dB or 0.6%.
+
+Points per clock of the modulator deck, from the 240-clock runs of the dry run below:
+
+| Corner | Points per clock | Largest Newton iterate (V) |
+|---|---|---|
+| typical, nominal and 5 samples | 370 to 374 | 1.48 to 2.09 |
+| slow_cold, nominal and 5 samples | 427 to 433 | 1.32 to 1.71 |
+| fast_hot, nominal and 5 samples | 342 to 347 | 2.03 to 2.35 |
+
+The caps follow the switching, which lasts longer at slow_cold. PSP evaluations take about 75% of
+the time (`perf record` of a 24-clock run at typical), so the time of a run follows its points and
+Newton iterations, about 2.9 iterations a point over 262 kit devices.
+
+A dry run of `signoff run -j 5 signoff/chudsm.toml` on commit 3bebc74 (the step bench and the floor
+bench not yet changed), next to two long sine runs and three floor runs on the same 8 cores, ended
+SIGNOFF OPEN with only the listed fault miss open and took 43.5 minutes. Its benches and faults
+added up to 201 core-minutes (`doc/bench_time.py`): the 18 modulator runs 140, `int1_settle` 15.7,
+`step` 15.5, the model bench 15.1 and its Cd2 fault 3.8, `ota_loop` 4.9, and the rest under 3 each.
+The machine ran nine or ten simulations at a time, and a point of the modulator deck took 4.3 to
+5.9 ms in place of about 3 ms with a few.
