@@ -245,3 +245,14 @@ could explain the third harmonic of the long sine run. They changed benches and 
        ``modulator`` run of the sign-off to 3 V, and a run of the modulator bench at the six crossings
        of the specification's ranges is recorded in the note on the crossings. In this landing.
 
+   * - 27
+     - The only long transistor run, the sine of ``make sine`` at typical, showed a third harmonic of
+       -76 dBc that the model lacked. Were it the circuit's, the transistor modulator would peak near
+       74 dB, under the specification's 78 dB.
+     - high
+     - None needed in the circuit for this. On the accurate deck the same run fits the third harmonic
+       at SINE_H3 dBc and estimates SINE_SNDR dB of SNDR on 4096 clocks, so the -76 dBc was the
+       coarse deck's (note on the sine run). The OTA faults that the same review found, and a sine run
+       at fast_hot on a longer record, remain open items.
+     - ``make sine`` on the accurate deck, recorded in the note on the sine run with the deck's
+       measured floor, and the open item ``sine-third-harmonic``. In this landing.

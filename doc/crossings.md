@@ -86,3 +86,25 @@ These figures are from `signoff sim crossings/chudsm_crossings.toml int1_settle 
 `make crossings`, which is `signoff sim crossings/chudsm_crossings.toml startup gm_drift ota_ac ota_loop int1_settle comparator clock_gen step modulator --corner slow_hot_low,fast_hot_low,fast_cold_high,slow_cold_high,slow_cold_fast_passives,fast_hot_slow_passives --samples 0 -j 4 --out build/crossings`, run once on commit 7e44875. The circuits are unchanged up to f2cf6c4, and the benches differ there only in comments. The 54 runs took 35 minutes on a machine shared with other work, and each modulator run took 8 to 13 minutes. The command ended with status 1, because rows were missed or gave no value.
 
 The OTA changed after this run: its CMFB-controlled sources went from L of 0.5 um to 1 um (note on the SNDR at fast_hot). We did not repeat the whole crossing run after that change. The four rows that keep crossings in `signoff/chudsm.toml` ran in CI on the changed OTA, and the settling bench's warm-up was lengthened for one of them (ff, 1.08 V, 125 C).
+
+## Newton iterates of the modulator deck
+
+When the modulator deck's breakpoint marks gave way to the step guard (note on the modulator's
+time-step stops), we ran the `modulator` bench again at the six crossings, to show that no Newton
+iteration puts a transistor terminal beyond 3 V there, as the rows `newton_iterate_peak` and
+`newton_iterate_peak_mismatch` show at the three locked corners in every sign-off.
+
+| Crossing | Density | Points per clock | Largest Newton iterate (V) | Run time (s) |
+|---|---|---|---|---|
+| slow_hot_low | 0.625 | 449 | 1.27 | 385 |
+| fast_hot_low | 0.625 | 359 | 1.34 | 327 |
+| fast_cold_high | 0.625 | 341 | 2.82 | 367 |
+| slow_cold_high | 0.625 | 394 | 2.43 | 447 |
+| slow_cold_fast_passives | 0.625 | 377 | 1.37 | 489 |
+| fast_hot_slow_passives | 0.625 | 403 | 2.16 | 450 |
+
+No iteration went beyond 3 V. fast_cold_high comes closest, in the clock generator, and an earlier
+guard without the watched gates let it reach 3.9 V there (note on the modulator's time-step stops).
+The run was `signoff sim crossings/chudsm_crossings.toml modulator --corner slow_hot_low,fast_hot_low,fast_cold_high,slow_cold_high,slow_cold_fast_passives,fast_hot_slow_passives --samples 0 -j 2`
+on commit b5dcb43 (extracted OTA, the other blocks as schematics, nominal devices), next to other
+simulations on the same machine.
