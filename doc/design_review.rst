@@ -251,7 +251,7 @@ could explain the third harmonic of the long sine run. They changed benches and 
        74 dB, under the specification's 78 dB.
      - high
      - None needed in the circuit for this. On the accurate deck the same run fits the third harmonic
-       at SINE_H3 dBc and estimates SINE_SNDR dB of SNDR on 4096 clocks, so the -76 dBc was the
+       at -89.3 dBc and estimates 86.0 dB of SNDR on 4096 clocks, so the -76 dBc was the
        coarse deck's (note on the sine run). The OTA faults that the same review found, and a sine run
        at fast_hot on a longer record, remain open items.
      - ``make sine`` on the accurate deck, recorded in the note on the sine run with the deck's

@@ -36,7 +36,7 @@ in the datasheet (`doc/datasheet.md`), and the plan's review in `doc/design_revi
 ## Results
 
 Each figure below is the worst over the three corners (typical, slow_cold at ss, 1.08 V and
--40 C, fast_hot at ff, 1.32 V and 125 C), from the CI run of commit 75fe7c6 (`.ci/run` on a fresh
+-40 C, fast_hot at ff, 1.32 V and 125 C), from the CI run of commit e777152 (`.ci/run` on a fresh
 clone). In `signoff/chudsm.toml` the first OTA is its extracted layout (capacitance only, parallel
 fingers merged) in every bench, for OTA1 and OTA2 alike, and the other blocks are schematics with
 estimated wire loads. The datasheet has the figures at each corner.
@@ -48,20 +48,22 @@ estimated wire loads. The datasheet has the figures at each corner.
 | density_mismatch (5 samples at each corner) | 0.605 to 0.645 | 0.62 to 0.63 | `modulator` |
 | supply_current at typical | ≤ 400 uA | 315 uA | `modulator` |
 | ota_gain | ≥ 50 dB | 64.3 dB | `ota_ac` |
-| int1_settling | ≤ 0.1% | 0.0078% | `int1_settle` |
+| int1_settling | ≤ 0.1% | 0.008% | `int1_settle` |
 | ota_loop_pm (both OTAs, both phases) | ≥ 60 deg | 65.5 deg | `ota_loop` |
 | cmfb_loop_pm (both OTAs, both phases) | ≥ 45 deg | 74.8 deg | `ota_loop` |
 | gm_drift | ≤ 15% | 4.3% | `gm_drift` |
 | bias_startup | ≤ 1% | 0.0002% | `startup` |
 | comparator_resolve | ≤ 20 ns | 1.13 ns | `comparator` |
-| model_agreement | ≤ 10% | 1.5% at typical | `modulator` |
+| model_agreement | ≤ 10% | 0.34% at fast_hot | `modulator` |
 | sndr (model) | ≥ 78 dB | 78.7 dB at fast_hot (80.4 dB typical, 81.6 dB slow_cold) | `model` |
 | sndr_stretch (model) | ≥ 84 dB, stretch | 78.7 dB, missed at every corner | `model` |
 
 The peak SNDR comes from the loop model with its parameters simulated at each corner (datasheet,
-sections Model and Noise budget). A 4096-clock sine run of the transistor modulator at typical
-shows a third harmonic of -76 dBc at -6 dBFS that the model lacks (note on the sine run), and it
-stands in `signoff/pending` with the missed stretch.
+sections Model and Noise budget). A 4096-clock sine run of the transistor modulator at typical, on
+a deck whose error in I1 is under 1 uV a clock, fits its third harmonic at -89.3 dBc at -6 dBFS and
+gives an SNDR estimate of 86.0 dB, against -89.9 dBc and 85.2 dB for the model without noise on the
+same record (note on the sine run). A longer transistor record, a run at fast_hot and two OTA faults
+found in review stand in `signoff/pending` with the missed stretch.
 
 The drawn OTA alone (`signoff/ota.toml`, its extracted netlist with the bias pin fed at 7.5 uA) has
 zero DRC errors in the kit's deck, matches its schematic in LVS, and gives 60.0 dB of DC gain at
@@ -76,8 +78,10 @@ The project's own rows, which the specification does not lock:
 | clock_clear_gap | ≥ 0.3 ns | 0.60 ns | `clock_gen` |
 | clock_edges | ≤ 1.5 ns | 1.20 ns | `clock_gen` |
 | int1_charge_linearity | ≤ 0.1% | 0.023% | `int1_settle` |
+| newton_iterate_peak (every modulator run, nominal and 5 samples at each corner) | ≤ 3 V | 2.35 V | `modulator` |
+| sndr_typical (model, target of the Cd2 fault) | ≥ 78 dB | 80.4 dB | `model` |
 | stage2_summing_common_mode | ≤ 0.05 V | 0.013 V | `step` |
-| int1_settle_null (typical) | ≤ 0.01% | 0.00003% | `int1_settle_null` |
+| int1_settle_null (typical) | ≤ 0.01% | 0% | `int1_settle_null` |
 | int1_charge_linearity_slow_cold_high (ss, 1.32 V, -40 C) | ≤ 0.1% | 0.025% | `int1_settle` |
 | int1_settling_fast_hot_low (ff, 1.08 V, 125 C) | ≤ 0.1% | 0.0004% | `int1_settle` |
 | ota_loop_pm_fast_cold_high (ff, 1.32 V, -40 C) | ≥ 60 deg | 64.3 deg | `ota_loop` |
@@ -122,7 +126,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `make transfer` | the DC transfer at seven inputs, at typical and slow_cold (note on the DC transfer) |
 | `make crossings` | each block's shortest bench at the six crossings of the specification's ranges (note on the crossings) |
 | `make model` | the loop model at the three corners, with its block simulations (`build/model`) |
-| `make sine` | the transistor modulator with a -6 dBFS sine for 4196 clocks at typical, about two and a half hours, and its spectrum against the model's (`doc/spectrum.png`, note on the sine run) |
+| `make sine` | the transistor modulator with a -6 dBFS sine for 4196 clocks at typical, about 105 minutes on one core next to other simulations, and its spectrum and fitted harmonics against the model's (`doc/spectrum.png`, note on the sine run); it needs the `model` bench's run at typical in `build/model` |
 | `make gm` | the input-pair gm over temperature and supply at the three corners |
 | `make plots` | redraws the datasheet's plots from the runs of `make model`, `make transfer` and `make gm` |
 | `make timing` | a 24-clock run for the run cost |
@@ -132,12 +136,14 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 `build/venv/bin/python doc/plot_modulator.py TABLE PNG` draws the plot of the results from the
 `modulator.table` of a modulator run.
 
-CI (`.ci/run`) installs what is missing, builds the Python environment, draws and extracts the OTA,
-runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in
-`signoff/`. It passes on SIGNOFF PASS or SIGNOFF OPEN, and the verdict stays SIGNOFF OPEN while
-`signoff/pending` has rows. The run of commit 75fe7c6 on a fresh clone with an empty HOME took
-50 min 45 s on 8 cores, ending SIGNOFF OPEN for `chudsm` and SIGNOFF PASS for `ota` (the
-run-cost note has the measurement).
+CI (`.ci/run`) installs what is missing, builds the Python environment, the step guard and the
+Newton watch, draws and extracts the OTA, runs `make test`, prints `signoff/pending`, runs `signoff
+run` on each configuration in `signoff/` and prints the summed time of the benches. It passes on
+SIGNOFF PASS or SIGNOFF OPEN, and the verdict stays SIGNOFF OPEN while `signoff/pending` has rows.
+The run of commit e777152 on a fresh clone with an empty HOME took 38.8 minutes on 8 cores that
+also carried other simulations, with 270 core-minutes of benches, ending SIGNOFF OPEN for `chudsm`
+and SIGNOFF PASS for `ota`. Both are over the aims of 30 minutes and 150 core-minutes and stand in
+the open items (the run-cost note has the measurement).
 
 ## Layout of the repository
 

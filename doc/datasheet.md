@@ -223,7 +223,7 @@ Each plot is drawn by a committed script from the run that its caption names.
 
 ![Output spectrum](spectrum.png)
 
-The spectrum of the transistor modulator (extracted OTA, typical, nominal devices) with a -6 dBFS sine for 4096 clocks, next to the model's at the same input, length and corner, from `make sine` on the circuits of commit 45e97f4, before the CMFB-controlled sources were lengthened, drawn by `doc/plot_spectrum.py`. The transistor run has a third harmonic of -76 dBc that the model lacks and gives an SNDR estimate of 74.1 dB against the model's 77.1 dB on this short record (note on the sine run).
+The spectrum of the transistor modulator (extracted OTA, typical, nominal devices) with a -6 dBFS sine for 4096 clocks, next to the model's at the same input, length and corner with and without its noise sources, from `make sine` on commit b5dcb43, drawn by `doc/plot_spectrum.py`. On the accurate deck (error of I1 under 1 uV a clock) the transistor run fits its third harmonic at -89.3 dBc and gives an SNDR estimate of 86.0 dB on this short record, against -89.9 dBc and 85.2 dB for the model without noise. The third harmonic of -76 dBc of an earlier run was the coarse deck's own error (note on the sine run).
 
 ![DC transfer](dc_transfer.png)
 

@@ -124,3 +124,19 @@ added up to 201 core-minutes (`doc/bench_time.py`): the 18 modulator runs 140, `
 `step` 15.5, the model bench 15.1 and its Cd2 fault 3.8, `ota_loop` 4.9, and the rest under 3 each.
 The machine ran nine or ten simulations at a time, and a point of the modulator deck took 4.3 to
 5.9 ms in place of about 3 ms with a few.
+
+The CI run of commit e777152 (`.ci/run` on a fresh clone with an empty HOME, 8 cores) ended
+SIGNOFF OPEN for `chudsm`, with only the listed fault miss open, and SIGNOFF PASS for `ota`, exit
+0, in 2330 s (38.8 minutes). The machine was not free: two other simulations ran through the whole
+of it and three more through most of it, so each of the 8 cores carried about one and a half runs.
+Its benches and faults added up to 270 core-minutes: the 18 modulator runs 210 (342 to 433 points a
+clock, 368 to 560 s each), `int1_settle` 20.3, the model bench 13.7 and its Cd2 fault 3.6, `step`
+8.5, `ota_loop` 7.0, and the rest under 3 each. Both are over the aims of 30 minutes and 150
+core-minutes, and stand in the open items. We have no run of the whole sign-off on a free machine
+yet.
+
+A point of the modulator deck costs more than before. A 24-clock run at typical (`make timing`)
+on commit e777152 with one or two other simulations took 404 points a clock (with the supply ramp)
+at 3.7 ms a point, 1.51 s a clock, against 638 points at 2.6 ms, 1.65 s a clock, for the deck with
+marks at the start of this work. The tighter Newton tolerance and the longer steps between the
+switching take more iterations a point, so a clock costs only about 10% less.
