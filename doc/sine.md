@@ -28,7 +28,7 @@ so the model is compared with its noise sources off as well as on.
 | RMS and peak of I1 (mV, differential) | 87.9, 239 | 87.4, -238 | | | |
 | largest Newton iterate (V) | 2.08 | 2.10 | | | |
 
-The two transistor runs differ only in the step guard's caps, so their bits part after a few clocks,
+The two transistor runs differ only in the step guard's caps, so their bit streams differ,
 and the spread between them (5 dB of SNDR, 10 dB of third harmonic) is the spread of estimates from
 9 noise bins on this record.
 
