@@ -43,7 +43,7 @@ class Settings:
 
 
 # reltol sets Newton's convergence tolerance, and reltol times trtol the truncation-error tolerance.
-# I1 needs the first tight and not the second (note on the sine run), so trtol 70 puts the
+# I1 needs the first tight and not the second (note on the deck's numerical floor), so trtol 70 puts the
 # truncation-error tolerance back where reltol 1e-3 and the default trtol of 7 had it.
 DECK = Settings("method=trap reltol=1e-4 trtol=70 abstol=1e-12 klu rshunt=1e12")
 

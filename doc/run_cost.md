@@ -105,7 +105,8 @@ took 199. We made four changes:
 - `ota_ac`, `ota_open_loop` and `clock_gen` take longer steps where their figures did not move by
   more than 0.01 dB or 0.6%.
 
-Points per clock of the modulator deck, from the 240-clock runs of the dry run below:
+Points per clock of the modulator deck, from the 240-clock runs of the dry run below (extracted OTA,
+the other blocks as schematics):
 
 | Corner | Points per clock | Largest Newton iterate (V) |
 |---|---|---|
@@ -125,7 +126,8 @@ added up to 201 core-minutes (`doc/bench_time.py`): the 18 modulator runs 140, `
 The machine ran nine or ten simulations at a time, and a point of the modulator deck took 4.3 to
 5.9 ms in place of about 3 ms with a few.
 
-The CI run of commit e777152 (`.ci/run` on a fresh clone with an empty HOME, 8 cores) ended
+The CI run of commit e777152 (`.ci/run` on a fresh clone with an empty HOME, 8 cores, extracted OTA
+and the other blocks as schematics in every bench) ended
 SIGNOFF OPEN for `chudsm`, with only the listed fault miss open, and SIGNOFF PASS for `ota`, exit
 0, in 2330 s (38.8 minutes). The machine was not free: two other simulations ran through the whole
 of it and three more through most of it, so each of the 8 cores carried about one and a half runs.
@@ -135,7 +137,7 @@ clock, 368 to 560 s each), `int1_settle` 20.3, the model bench 13.7 and its Cd2 
 core-minutes, and stand in the open items. We have no run of the whole sign-off on a free machine
 yet.
 
-A point of the modulator deck costs more than before. A 24-clock run at typical (`make timing`)
+A point of the modulator deck costs more than before. A 24-clock run at typical (`make timing`, extracted OTA)
 on commit e777152 with one or two other simulations took 404 points a clock (with the supply ramp)
 at 3.7 ms a point, 1.51 s a clock, against 638 points at 2.6 ms, 1.65 s a clock, for the deck with
 marks at the start of this work. The tighter Newton tolerance and the longer steps between the
