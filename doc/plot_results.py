@@ -55,14 +55,21 @@ def sndr_plot(folder, output):
         path = Path(folder) / "spec" / "model" / corner / "sweep.csv"
         if not path.exists():
             sys.exit(f"plot_results: {path} is missing")
-        amplitude, sndr = np.loadtxt(path, delimiter=",", skiprows=1, unpack=True)
+        sweep = np.genfromtxt(path, delimiter=",", names=True)
+        missing = {"amplitude_dbfs", "sndr_db", "sndr_check_db"} - set(sweep.dtype.names)
+        if missing:
+            sys.exit(f"plot_results: {path} has no column {', '.join(sorted(missing))}")
+        amplitude, sndr, check = sweep["amplitude_dbfs"], sweep["sndr_db"], sweep["sndr_check_db"]
         best = int(np.argmax(sndr))
-        axis.plot(amplitude, sndr, "o-", markersize=3,
-                  label=f"{corner}, peak {sndr[best]:.1f} dB at {amplitude[best]:g} dBFS")
+        line, = axis.plot(amplitude, sndr, "o-", markersize=3,
+                          label=f"{corner}, peak {sndr[best]:.1f} dB at {amplitude[best]:g} dBFS "
+                                f"({np.max(check):.1f} dB on seeds 9 to 16)")
+        axis.plot(amplitude, check, "--", color=line.get_color(), linewidth=0.8)
     axis.axhline(78, color="grey", linestyle=":")
     axis.set_xlabel("input amplitude (dBFS)")
     axis.set_ylabel("SNDR in 20 kHz (dB)")
-    axis.set_title("model, parameters from each corner's block simulations, 2^16 clocks", fontsize=9)
+    axis.set_title("model, parameters from each corner's block simulations, 2^16 clocks,\n"
+                   "powers averaged over seeds 1 to 8 (solid) and 9 to 16 (dashed)", fontsize=9)
     axis.legend(fontsize=8, loc="lower right")
     axis.grid(alpha=0.3)
     figure.tight_layout()

@@ -2,7 +2,6 @@ import json
 import math
 import os
 import sys
-from dataclasses import replace
 from pathlib import Path
 from time import monotonic
 
@@ -16,7 +15,10 @@ FULL_SCALE = 0.6
 FULL_SCALE_POWER = FULL_SCALE ** 2 / 2
 BANDWIDTH = 20e3
 AMPLITUDES_DBFS = (-12, -9, -7, -6, -5, -4.5, -4, -3.5, -3, -2.5, -2, -1)
-SEED = 1
+# The peak SNDR averages the powers over seeds 1 to 8, and seeds 9 to 16 give a second estimate that
+# the bench prints beside it, so that each run shows the spread over seeds.
+SEEDS = tuple(range(1, 9))
+CHECK_SEEDS = tuple(range(9, 17))
 COMPARATOR_SEED = 1
 COMPARATOR_COPIES = 8
 
@@ -90,6 +92,27 @@ def dbfs(power):
     return 10 * math.log10(power / FULL_SCALE_POWER)
 
 
+def amplitude_sweep(parameters, osr, amplitudes_dbfs=AMPLITUDES_DBFS, length=spectrum.LENGTH):
+    """SNDR at each amplitude over seeds 1 to 8, over seeds 9 to 16 and over seeds 1 to 8 without noise,
+    with the peaks, the in-band noise powers in full scale squared and the records of I1 and I2.
+
+    One batch runs every amplitude with each seed, and with seeds 1 to 8 once more without the noise
+    sources for the quantization noise and distortion alone.
+    """
+    amplitudes = 10 ** (np.array(amplitudes_dbfs) / 20)
+    tones = [spectrum.sine(amplitude, spectrum.CYCLES, length, parameters.reference) for amplitude in amplitudes]
+    bits, i1, i2 = loop.run_batch(parameters, tones, SEEDS + CHECK_SEEDS, quiet_seeds=SEEDS)
+    noisy, check, quiet = np.split(bits, np.cumsum([len(SEEDS), len(CHECK_SEEDS)]), axis=1)
+    found = {"bits": bits, "i1": i1, "i2": i2}
+    found["sndr"], found["noise"] = spectrum.averaged_sweep(noisy, spectrum.CYCLES, osr)
+    found["check_sndr"], _ = spectrum.averaged_sweep(check, spectrum.CYCLES, osr)
+    found["quiet_sndr"], found["quantization"] = spectrum.averaged_sweep(quiet, spectrum.CYCLES, osr)
+    found["peak"], found["peak_amplitude"] = spectrum.peak(amplitudes, found["sndr"])
+    found["check_peak"], found["check_peak_amplitude"] = spectrum.peak(amplitudes, found["check_sndr"])
+    found["at_peak"] = int(np.argmax(found["sndr"]))
+    return found
+
+
 def main():
     start = monotonic()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -146,29 +169,28 @@ def main():
     )
 
     # AMPLITUDE SWEEP
-    amplitudes = 10 ** (np.array(AMPLITUDES_DBFS) / 20)
-    sndrs = spectrum.sweep(parameters, amplitudes, SEED)
-    best, amplitude = spectrum.peak(amplitudes, sndrs)
-    tone = spectrum.sine(amplitude, spectrum.CYCLES, spectrum.LENGTH, reference)
-    bits, i1, i2 = loop.run(parameters, tone, SEED)
-    _, noise_power = spectrum.sndr(bits, spectrum.CYCLES, osr)
-    quiet = replace(parameters, input_noise=0.0, stage2_noise=0.0)
-    quiet_bits, _, _ = loop.run(quiet, tone, SEED)
-    _, quantization_power = spectrum.sndr(quiet_bits, spectrum.CYCLES, osr)
+    sweep_start = monotonic()
+    found = amplitude_sweep(parameters, osr)
+    sweep_time = monotonic() - sweep_start
+    at_peak = found["at_peak"]
 
     # RECORDS FOR PLOTS
-    np.savetxt(folder / "sweep.csv", np.column_stack([AMPLITUDES_DBFS, sndrs]), delimiter=",",
-               header="amplitude_dbfs,sndr_db", comments="")
-    np.savetxt(folder / "peak_bits.txt", bits, fmt="%d")
+    columns = [AMPLITUDES_DBFS, found["sndr"], found["check_sndr"], found["quiet_sndr"]]
+    np.savetxt(folder / "sweep.csv", np.column_stack(columns), delimiter=",",
+               header="amplitude_dbfs,sndr_db,sndr_check_db,sndr_quiet_db", comments="")
+    np.savetxt(folder / "peak_bits.txt", found["bits"][at_peak, 0], fmt="%d")
     (folder / "parameters.json").write_text(json.dumps(saved(parameters), indent=1))
 
     figures = {
-        "sndr_peak_db": best,
-        "peak_amplitude_dbfs": 20 * math.log10(amplitude),
-        "i1_peak_v": float(np.max(np.abs(i1))),
-        "i2_peak_v": float(np.max(np.abs(i2))),
-        "noise_total_dbfs": dbfs(noise_power * reference ** 2),
-        "noise_quantization_dbfs": dbfs(quantization_power * reference ** 2),
+        "sndr_peak_db": found["peak"],
+        "peak_amplitude_dbfs": 20 * math.log10(found["peak_amplitude"]),
+        "sndr_peak_check_db": found["check_peak"],
+        "peak_check_amplitude_dbfs": 20 * math.log10(found["check_peak_amplitude"]),
+        "sndr_seed_spread_db": found["peak"] - found["check_peak"],
+        "i1_peak_v": float(np.max(np.abs(found["i1"][at_peak, :len(SEEDS)]))),
+        "i2_peak_v": float(np.max(np.abs(found["i2"][at_peak, :len(SEEDS)]))),
+        "noise_total_dbfs": dbfs(found["noise"][at_peak] * reference ** 2),
+        "noise_quantization_dbfs": dbfs(found["quantization"][at_peak] * reference ** 2),
         "noise_sampling_dbfs": dbfs(budget["sampling"][1]),
         "noise_integrating_wideband_dbfs": dbfs(budget["integrating_wideband"][1]),
         "noise_integrating_in_band_dbfs": dbfs(budget["integrating_in_band"][1]),
@@ -186,6 +208,7 @@ def main():
         "noise_integrating_in_band_direct_dbfs": dbfs(clocked["in_band"](clock / spectrum.LENGTH, BANDWIDTH)),
         "flicker_corner_khz": clocked["flicker_corner"] * 1e-3,
         "rppd_noise_share_in_band": clocked["rppd_share_in_band"],
+        "sweep_wall_s": sweep_time,
         "wall_s": monotonic() - start,
     }
     for name, value in figures.items():

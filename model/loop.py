@@ -8,6 +8,7 @@ from .capacitors import SIDES, coefficients
 
 PERIOD = 1 / 5.12e6
 DRAWN_UNITS = {"Cs1": 6, "Ci1": 40, "Cs2": 7, "Cd2": 3, "Ci2": 20}
+BLOCK = 4096  # clocks of noisy input prepared at a time in run_batch
 STAGE = {"Cs1": 1, "Ci1": 1, "Cs2": 2, "Cd2": 2, "Ci2": 2}
 
 
@@ -31,6 +32,28 @@ class GainTable:
         self.levels = levels
         self.gains = gains
 
+        # FOR ARRAYS OF LEVELS
+        # Each index of bisect_right gets a row of its lower level, span, base gain and gain change. The
+        # two ends get a change of zero, so that they hold the end gains.
+        rising, table = np.array(levels), np.array(gains)
+        self.rows = np.column_stack((np.concatenate(([rising[0]], rising[:-1], [rising[-1]])),
+                                     np.concatenate(([1.0], np.diff(rising), [1.0])),
+                                     np.concatenate(([table[0]], table[:-1], [table[-1]])),
+                                     np.concatenate(([0.0], np.diff(table), [0.0]))))
+
+        # numpy's searchsorted mispredicts a branch at each halving, which made it most of the cost of a
+        # batch, so the index comes from equal buckets of the level range instead. The bucket of a level
+        # never falls as the level rises, so every table level of a lower bucket lies below a level and
+        # every one of a higher bucket above it, and a few steps over the levels of its own bucket give
+        # the index of bisect_right exactly.
+        self.first = rising[0]
+        self.buckets = int(min(2**18, 2 ** np.ceil(np.log2((rising[-1] - rising[0]) / np.min(np.diff(rising))))))
+        self.scale = self.buckets / (rising[-1] - rising[0])
+        of_levels = self.bucket(rising)
+        self.starts = np.searchsorted(of_levels, np.arange(self.buckets), side="left").astype(np.int32)
+        self.steps = int(np.bincount(of_levels).max())
+        self.ends = np.append(rising, np.inf)
+
     def __call__(self, level):
         index = bisect_right(self.levels, level)
         if index == 0:
@@ -40,6 +63,17 @@ class GainTable:
         lower, upper = self.levels[index - 1], self.levels[index]
         fraction = (level - lower) / (upper - lower)
         return self.gains[index - 1] + fraction * (self.gains[index] - self.gains[index - 1])
+
+    def at(self, levels):
+        """The gain at each of an array of levels, with the same arithmetic as a call at one level."""
+        index = self.starts.take(self.bucket(levels))
+        for _ in range(self.steps):
+            index += self.ends.take(index) <= levels
+        lower, span, base, change = self.rows.take(index, axis=0).T
+        return base + (levels - lower) / span * change
+
+    def bucket(self, levels):
+        return np.minimum(np.maximum((levels - self.first) * self.scale, 0.0), self.buckets - 1).astype(np.intp)
 
 
 @dataclass
@@ -160,6 +194,149 @@ def run(parameters, inputs, seed):
                           stage2(parameters, ratios, level2, level1 + noise2, v))
         previous = bit
     return bits, i1, i2
+
+
+# BATCH OF RECORDS
+
+def run_batch(parameters, inputs, seeds, quiet_seeds=()):
+    """Bits, I1 and I2 of every input record with every seed, each shaped (records, columns, clocks).
+
+    The columns are the seeds, then the quiet seeds, whose records are run without the input and
+    second-stage noise. The clock loop steps arrays over all records at once with the equations of
+    run, so that the record of input k and seed s is bit for bit run(parameters, inputs[k], s), and
+    that of a quiet seed s is run(parameters, inputs[k], s) with both noise sources at zero. Each
+    seed draws the mismatch, the input noise and the second-stage noise in the order of run.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    columns = [(int(seed), True) for seed in seeds] + [(int(seed), False) for seed in quiet_seeds]
+    if inputs.ndim != 2 or inputs.size == 0:
+        raise ValueError("a batch needs one or more input records of equal length, one a row")
+    if not columns:
+        raise ValueError("a batch needs one or more seeds")
+    records, count = inputs.shape
+
+    # DRAWS OF EACH SEED
+    drawn = []
+    input_noise = np.empty((count, len(columns)))
+    stage2_noise = np.empty((count, len(columns)))
+    for column, (seed, noisy) in enumerate(columns):
+        random = np.random.default_rng(seed)
+        drawn.append(drawn_coefficients(parameters, random))
+        input_noise[:, column] = (parameters.input_noise if noisy else 0.0) * random.standard_normal(count)
+        stage2_noise[:, column] = (parameters.stage2_noise if noisy else 0.0) * random.standard_normal(count)
+
+    # FLAT ARRAYS, ONE VALUE A RECORD
+    # Record k·columns + c is input k in column c. On arrays this small a numpy operation costs more in
+    # broadcasting or in taking a Python number than in its arithmetic, so every value of a column and
+    # every constant is an array as long as the batch, and the loop works in place where it can.
+    width = records * len(columns)
+
+    def repeated(values):
+        return np.tile(np.asarray(values, dtype=float), width // np.size(values))
+
+    input_ratio = repeated([ratios.input for ratios in drawn])
+    stage2_ratio = repeated([ratios.stage2 for ratios in drawn])
+    dac_share = repeated([ratios.dac2 / ratios.stage2 for ratios in drawn])
+    one, minus, zero = repeated(1), repeated(-1), repeated(0)
+    reference, offset, half_hysteresis, quadratic, cubic = (repeated(value) for value in (
+        parameters.reference, parameters.offset, parameters.hysteresis / 2, parameters.quadratic, parameters.cubic))
+    low1, high1, low2, high2 = (repeated(value) for value in
+                                (-parameters.clip1, parameters.clip1, -parameters.clip2, parameters.clip2))
+    settling = BatchSettling(parameters, width)
+    leak1 = BatchLeak(parameters.gain1, input_ratio)
+    leak2 = BatchLeak(parameters.gain2, stage2_ratio)
+    # with k2 and k3 both zero the factor of the charge is exactly one
+    plain_charge = parameters.quadratic == 0 and parameters.cubic == 0
+
+    # CLOCK LOOP
+    bits = np.empty((count, width), dtype=np.int8)
+    i1 = np.empty((count, width))
+    i2 = np.empty((count, width))
+    level1, level2, bit = repeated(0), repeated(0), repeated(1)
+    decision = np.empty(width)
+    for first in range(0, count, BLOCK):
+        last = min(first + BLOCK, count)
+        sampled_inputs = (inputs[:, first:last].T[:, :, None] + input_noise[first:last, None, :]).reshape(-1, width)
+        sampled_noises = np.tile(stage2_noise[first:last], (1, records))
+        for sampled_input, sampled_noise, n in zip(sampled_inputs, sampled_noises, range(first, last)):
+            # comparator, with the previous bit
+            np.add(level2, offset, out=decision)
+            decision += half_hysteresis * bit
+            bit = np.where(decision >= zero, one, minus)
+            v = reference * bit
+            bits[n], i1[n], i2[n] = bit, level1, level2
+
+            # stage 1
+            step = sampled_input - v
+            if not plain_charge:
+                step *= one + quadratic * step + cubic * step * step
+            p1, g1 = leak1(level1)
+            target = p1 * level1
+            target += g1 * step
+            target -= settling(target - level1)
+            next1 = np.minimum(np.maximum(target, low1, out=target), high1, out=target)
+
+            # stage 2
+            p2, g2 = leak2(level2)
+            sampled = level1 + sampled_noise
+            sampled -= dac_share * v
+            sampled *= g2
+            sampled += p2 * level2
+            level2 = np.minimum(np.maximum(sampled, low2, out=sampled), high2, out=sampled)
+            level1 = next1
+
+    def records_first(values):
+        return np.moveaxis(values.reshape(count, records, len(columns)), 0, -1)
+
+    return records_first(bits), records_first(i1), records_first(i2)
+
+
+class BatchLeak:
+    """p and g of leak for an array of output levels, one a record, with the arithmetic of leak."""
+
+    def __init__(self, gain, ratio):
+        self.gain = gain
+        self.ratio = ratio
+        self.one_plus_ratio = 1 + ratio
+        self.one = np.ones(len(ratio))
+        self.fixed = None if callable(gain) else leak(gain, ratio)
+
+    def __call__(self, levels):
+        if self.fixed is not None:
+            return self.fixed
+        if isinstance(self.gain, GainTable):
+            gain = self.gain.at(levels)
+        else:
+            gain = np.array([self.gain(level) for level in levels.tolist()])
+        denominator = self.one + self.one_plus_ratio / gain
+        return (self.one + self.one / gain) / denominator, self.ratio / denominator
+
+
+class BatchSettling:
+    """settling_error of an array of changes, one a record.
+
+    The exponential of a partly slewing step is taken by settling_error one value at a time, because
+    numpy's exp differs from math.exp in the last bit for some arguments.
+    """
+
+    def __init__(self, parameters, width):
+        self.slew_rate = parameters.slew_rate
+        self.time_constant = parameters.time_constant
+        self.window = parameters.window
+        self.linear_limit = parameters.slew_rate * parameters.time_constant
+        if parameters.time_constant > 0:
+            self.decay = np.full(width, math.exp(-parameters.window / parameters.time_constant))
+        self.size = np.empty(width)
+
+    def __call__(self, change):
+        if self.time_constant == 0:
+            return np.copysign(np.maximum(np.abs(change) - self.slew_rate * self.window, 0.0), change)
+        error = change * self.decay
+        if np.abs(change, out=self.size).max() > self.linear_limit:
+            slewing = self.size > self.linear_limit
+            error[slewing] = [settling_error(value, self.slew_rate, self.time_constant, self.window)
+                              for value in change[slewing].tolist()]
+        return error
 
 
 def checked_bits(bits, count):

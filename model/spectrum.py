@@ -1,6 +1,8 @@
+import functools
+
 import numpy as np
 
-from .loop import run
+from .loop import run_batch
 
 LENGTH = 2**16
 OSR = 128
@@ -13,19 +15,24 @@ def sine(amplitude, cycles, length, full_scale=0.6):
     return amplitude * full_scale * np.sin(2 * np.pi * cycles * np.arange(length) / length)
 
 
+@functools.lru_cache(maxsize=4)
 def blackman(length):
     """The periodic Blackman window: a coherent tone falls exactly into the five bins around its own."""
-    return np.blackman(length + 1)[:-1]
+    window = np.blackman(length + 1)[:-1]
+    window.flags.writeable = False
+    return window
 
 
-def sndr(output, cycles, osr):
-    """SNDR in dB of a coherent tone, and the in-band noise power in the output's units squared.
+def band_powers(output, cycles, osr):
+    """Power of a coherent tone and the in-band noise power, both in the output's units squared.
 
     The power of each bin is scaled so that a sine of amplitude A sums to A²/2 over its main lobe
     and white noise of variance s² gives s²·2/N per bin. Bits of +1 or -1 give powers in full
     scale squared.
     """
     output = np.asarray(output, dtype=float)
+    if output.ndim != 1:
+        raise ValueError(f"a record must be one row of values, not of shape {output.shape}")
     length = len(output)
     band = length // (2 * osr)
     if not 2 * LOBE < cycles <= band - LOBE:
@@ -41,11 +48,31 @@ def sndr(output, cycles, osr):
     bins = np.arange(band + 1)
     signal_bins = np.abs(bins - cycles) <= LOBE
     noise_bins = (bins > LOBE) & ~signal_bins
-    signal = power[signal_bins].sum()
-    noise = power[noise_bins].sum()
+    return power[signal_bins].sum(), power[noise_bins].sum()
+
+
+def averaged_sndr(records, cycles, osr):
+    """SNDR in dB of a coherent tone with the tone's power and the in-band noise power each averaged
+    over the records, one a seed, and the averaged noise power.
+
+    Powers are averaged and not decibels, so that the figure is the SNDR of the mean noise power,
+    which a longer record would approach.
+    """
+    records = [np.asarray(record, dtype=float) for record in records]
+    if not records:
+        raise ValueError("no records to average")
+    lengths = sorted({record.size for record in records})
+    if len(lengths) > 1:
+        raise ValueError(f"records of unequal lengths {lengths}")
+    signal, noise = np.mean([band_powers(record, cycles, osr) for record in records], axis=0)
     if signal == 0:
         return -np.inf, noise
     return 10 * np.log10(signal / noise), noise
+
+
+def sndr(output, cycles, osr):
+    """SNDR in dB of a coherent tone in one record, and the in-band noise power in the output's units squared."""
+    return averaged_sndr([output], cycles, osr)
 
 
 def peak(amplitudes, sndrs):
@@ -60,13 +87,24 @@ def peak(amplitudes, sndrs):
     return float(sndrs[best]), float(amplitudes[best])
 
 
-def sweep(parameters, amplitudes, seed, cycles=CYCLES, length=LENGTH, osr=OSR):
-    """SNDR in dB at each amplitude, a fraction of full scale, with the same seed for every run."""
-    sndrs = []
-    for amplitude in amplitudes:
-        bits, _, _ = run(parameters, sine(amplitude, cycles, length, parameters.reference), seed)
-        sndrs.append(sndr(bits, cycles, osr)[0])
-    return np.array(sndrs)
+def averaged_sweep(bits, cycles=CYCLES, osr=OSR):
+    """SNDR in dB and in-band noise power at each amplitude of bits shaped (amplitudes, seeds, clocks),
+    with the powers averaged over the seeds."""
+    bits = np.asarray(bits)
+    if bits.ndim != 3:
+        raise ValueError(f"bits of a sweep must be shaped (amplitudes, seeds, clocks), not {bits.shape}")
+    found = np.array([averaged_sndr(records, cycles, osr) for records in bits])
+    return found[:, 0], found[:, 1]
+
+
+def sweep(parameters, amplitudes, seeds, cycles=CYCLES, length=LENGTH, osr=OSR):
+    """SNDR in dB at each amplitude, a fraction of full scale, with the powers averaged over the seeds.
+
+    Every amplitude runs with every seed in one batch of the loop.
+    """
+    tones = [sine(amplitude, cycles, length, parameters.reference) for amplitude in amplitudes]
+    bits, _, _ = run_batch(parameters, tones, seeds)
+    return averaged_sweep(bits, cycles, osr)[0]
 
 
 def harmonics(output, cycles, orders=3):

@@ -1,6 +1,7 @@
 import math
 import os
 import sys
+from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -8,7 +9,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import bench, loop  # noqa: E402
+from model import bench, loop, spectrum  # noqa: E402
 
 
 # GAIN TABLE
@@ -101,3 +102,27 @@ def test_the_bench_fails_when_ngspice_fails(monkeypatch, tmp_path):
                         ("TEMP", "27"), ("VREFP", "0.8"), ("VREFN", "0.2"), ("FCLK", "5.12e6")):
         monkeypatch.setenv(f"SIGNOFF_{name}", value)
     assert bench.main() == 1
+
+
+# AMPLITUDE SWEEP
+
+def test_amplitude_sweep_columns_are_seeds_1_to_8_then_9_to_16_then_1_to_8_quiet():
+    parameters = loop.Parameters(input_noise=2e-3, mismatch1=0.002)
+    found = bench.amplitude_sweep(parameters, 128, amplitudes_dbfs=(-6, -3))
+    assert found["bits"].shape == (2, 24, 2**16)
+    tone = spectrum.sine(10 ** (-3 / 20), spectrum.CYCLES, spectrum.LENGTH)
+    assert np.array_equal(found["bits"][1, 8], loop.run(parameters, tone, 9)[0])
+    assert np.array_equal(found["bits"][1, 16], loop.run(replace(parameters, input_noise=0.0), tone, 1)[0])
+    for name, columns in (("sndr", slice(0, 8)), ("check_sndr", slice(8, 16)), ("quiet_sndr", slice(16, 24))):
+        assert found[name][1] == spectrum.averaged_sndr(found["bits"][1, columns], spectrum.CYCLES, 128)[0]
+
+
+def test_amplitude_sweep_peak_and_spread():
+    found = bench.amplitude_sweep(loop.Parameters(input_noise=2e-3), 128, amplitudes_dbfs=(-6, -3))
+    # the input noise sets the SNDR, so 3 dB more signal gives 3 dB more SNDR
+    assert found["sndr"][1] - found["sndr"][0] == pytest.approx(3, abs=0.3)
+    assert found["at_peak"] == 1 and found["peak"] == found["sndr"][1]
+    assert found["peak_amplitude"] == pytest.approx(10 ** (-3 / 20))
+    assert abs(found["peak"] - found["check_peak"]) < 0.5
+    assert np.all(found["quiet_sndr"] > found["sndr"] + 10)
+    assert np.all(found["quantization"] < found["noise"] / 10)

@@ -1,5 +1,6 @@
 import math
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -73,6 +74,92 @@ def test_output_that_is_not_finite_fails():
         spectrum.sndr(output, CYCLES, OSR)
 
 
+# AVERAGE OVER SEEDS
+# At OSR 16 the band holds about 2000 noise bins, so that the noise of one record of white noise is
+# known to about 0.15 dB (one sigma) and that of eight to about 0.05 dB.
+
+WIDE = 16
+
+
+def sine_records(amplitude, sigmas, seed=7):
+    """A coherent tone plus white noise of the given sigma in each record, the noise of each its own."""
+    random = np.random.default_rng(seed)
+    clean = amplitude * np.sin(2 * np.pi * CYCLES * np.arange(LENGTH) / LENGTH)
+    return [clean + sigma * random.standard_normal(LENGTH) for sigma in sigmas]
+
+
+def expected_sndr(amplitude, variance):
+    return 10 * np.log10(amplitude**2 / 2 / (variance * 2 / LENGTH * len(noise_bins(osr=WIDE))))
+
+
+def test_average_of_eight_records_gives_the_known_sndr():
+    found, noise = spectrum.averaged_sndr(sine_records(0.5, [1e-3] * 8), CYCLES, WIDE)
+    assert found == pytest.approx(expected_sndr(0.5, 1e-6), abs=0.2)
+    assert 10 * np.log10(noise / (1e-6 * 2 / LENGTH * len(noise_bins(osr=WIDE)))) == pytest.approx(0, abs=0.2)
+
+
+def test_average_catches_a_doubled_noise_power():
+    found, _ = spectrum.averaged_sndr(sine_records(0.5, [np.sqrt(2) * 1e-3] * 8), CYCLES, WIDE)
+    assert found == pytest.approx(expected_sndr(0.5, 1e-6) - 10 * np.log10(2), abs=0.2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_average_is_of_powers_and_not_of_decibels(order):
+    # variances of 1 and 16 average to 8.5 in power, while the mean of their decibels is 4 (6.0 dB)
+    sigmas = [1e-3, 4e-3] * 4
+    found, _ = spectrum.averaged_sndr(sine_records(0.5, sigmas[::order]), CYCLES, WIDE)
+    assert found == pytest.approx(expected_sndr(0.5, 8.5e-6), abs=0.2)
+
+
+def test_average_in_the_band_of_osr_128():
+    # eight records of about 250 noise bins each: 0.15 dB is one sigma there, so the bound is 0.5 dB
+    found, _ = spectrum.averaged_sndr(sine_records(0.5, [1e-3] * 8), CYCLES, OSR)
+    assert found == pytest.approx(10 * np.log10(0.125 / (1e-6 * 2 / LENGTH * len(noise_bins()))), abs=0.5)
+
+
+def test_average_of_one_record_is_its_sndr():
+    record = sine_records(0.5, [1e-3])[0]
+    assert spectrum.averaged_sndr([record], CYCLES, OSR) == spectrum.sndr(record, CYCLES, OSR)
+
+
+def test_average_of_a_two_dimensional_array_is_by_rows():
+    records = sine_records(0.5, [1e-3, 2e-3, 3e-3])
+    assert spectrum.averaged_sndr(np.array(records), CYCLES, OSR) == spectrum.averaged_sndr(records, CYCLES, OSR)
+
+
+@pytest.mark.parametrize("records, message", [
+    ([], "no records"),
+    ([np.ones(LENGTH), np.ones(LENGTH // 2)], "unequal lengths"),
+    ([np.ones(LENGTH // 2), np.ones(LENGTH)], "unequal lengths"),
+    ([np.ones(LENGTH), np.r_[np.ones(LENGTH - 1), np.nan]], "not finite"),
+    ([np.ones((2, LENGTH))], "one row"),
+])
+def test_garbled_records_fail(records, message):
+    with pytest.raises(ValueError, match=message):
+        spectrum.averaged_sndr(records, CYCLES, OSR)
+
+
+def test_a_single_record_in_place_of_a_list_fails():
+    with pytest.raises(ValueError, match="one row"):
+        spectrum.averaged_sndr(np.ones(LENGTH), CYCLES, OSR)
+
+
+def test_averaged_sweep_takes_each_amplitude_apart():
+    # the same noise under two amplitudes 20 dB apart
+    amplitudes = [0.5, 0.05]
+    bits = np.array([sine_records(amplitude, [1e-3] * 8, seed=3) for amplitude in amplitudes])
+    sndrs, noises = spectrum.averaged_sweep(bits, CYCLES, WIDE)
+    assert sndrs == pytest.approx([expected_sndr(0.5, 1e-6), expected_sndr(0.05, 1e-6)], abs=0.2)
+    # the noise in the tone's own bins moves the difference by less than 0.001 dB
+    assert sndrs[0] - sndrs[1] == pytest.approx(20, abs=1e-3)
+    assert noises[0] == pytest.approx(noises[1], rel=1e-9)
+
+
+def test_averaged_sweep_of_garbled_bits_fails():
+    with pytest.raises(ValueError, match="shaped"):
+        spectrum.averaged_sweep(np.ones((4, LENGTH)), CYCLES, OSR)
+
+
 @pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
 def test_peak_in_either_order(order):
     amplitudes = np.array([0.1, 0.2, 0.4, 0.6, 0.8])
@@ -89,7 +176,7 @@ def test_peak_of_garbled_lists_fails(sndrs):
 # IDEAL LOOP
 
 def test_ideal_peak_sqnr():
-    found, amplitude = spectrum.peak(DBFS, spectrum.sweep(IDEAL, 10 ** (DBFS / 20), 1))
+    found, amplitude = spectrum.peak(DBFS, spectrum.sweep(IDEAL, 10 ** (DBFS / 20), [1]))
     assert found == pytest.approx(85.5, abs=1.5)
     assert -6 <= amplitude <= -3
 
@@ -111,12 +198,12 @@ def test_bits_follow_a_dc_input():
 # COEFFICIENT ERRORS
 
 def test_cd2_of_one_unit_loses_the_noise_shaping():
-    found, _ = spectrum.peak(DBFS, spectrum.sweep(with_units(Cd2=1), 10 ** (DBFS / 20), 1))
+    found, _ = spectrum.peak(DBFS, spectrum.sweep(with_units(Cd2=1), 10 ** (DBFS / 20), [1]))
     assert found < 20
 
 
 def test_doubled_a1_loses_the_noise_shaping():
-    found, _ = spectrum.peak(DBFS, spectrum.sweep(with_units(Cs1=12), 10 ** (DBFS / 20), 1))
+    found, _ = spectrum.peak(DBFS, spectrum.sweep(with_units(Cs1=12), 10 ** (DBFS / 20), [1]))
     assert found < 60
 
 
@@ -287,6 +374,113 @@ def test_second_stage_noise_is_shaped_once():
     shaping = 4 * np.sin(np.pi * noise_bins() / LENGTH) ** 2
     expected = (sigma / (0.15 * 0.6)) ** 2 * 2 / LENGTH * np.sum(shaping)
     assert 10 * np.log10(found / expected) == pytest.approx(0, abs=0.75)
+
+
+# BATCH OF RECORDS
+
+NOISY = loop.Parameters(gain1=loop.GainTable([-0.1, 0.0, 0.1], [200.0, 400.0, 150.0]),
+                        gain2=loop.GainTable([-0.05, 0.02, 0.08], [300.0, 500.0, 90.0]),
+                        clip1=0.2, clip2=0.15, slew_rate=SLEW_RATE, time_constant=TIME_CONSTANT, window=WINDOW,
+                        quadratic=0.01, cubic=0.02, offset=0.004, hysteresis=0.002,
+                        mismatch1=0.002, mismatch2=0.005, input_noise=3e-3, stage2_noise=4e-3)
+# with no linear settling, a slew of 1 V/us leaves part of every step above 0.088 V
+SLEWING = replace(NOISY, gain1=900.0, slew_rate=1e6, time_constant=0.0)
+BATCH_DBFS = (-12, -4, -1)
+BATCH_SEEDS = (3, 1, 12)
+
+
+@pytest.mark.parametrize("parameters", [IDEAL, NOISY, SLEWING], ids=["ideal", "noisy", "slewing"])
+def test_batch_gives_the_records_of_run(parameters):
+    inputs = [tone(dbfs, 3000) for dbfs in BATCH_DBFS]
+    bits, i1, i2 = loop.run_batch(parameters, inputs, BATCH_SEEDS)
+    assert bits.shape == i1.shape == i2.shape == (3, 3, 3000)
+    for record, inputs_of_record in enumerate(inputs):
+        for column, seed in enumerate(BATCH_SEEDS):
+            alone = loop.run(parameters, inputs_of_record, seed)
+            assert np.array_equal(alone[0], bits[record, column])
+            assert np.array_equal(alone[1], i1[record, column])
+            assert np.array_equal(alone[2], i2[record, column])
+
+
+# These two make sure that the records above are not the same because a branch never ran.
+@pytest.mark.parametrize("parameters, slewing", [(NOISY, 0.1), (SLEWING, 0.088)])
+def test_batch_records_slew(parameters, slewing):
+    _, i1, _ = loop.run_batch(parameters, [tone(-1, 3000)], [1])
+    assert np.max(np.abs(np.diff(i1))) > slewing
+
+
+def test_batch_records_clip_and_leave_the_gain_tables():
+    _, i1, i2 = loop.run_batch(NOISY, [tone(-1, 3000)], [1])
+    assert np.max(i1) == 0.2 and np.min(i1) == -0.2
+    assert np.max(i2) == 0.15 and np.min(i2) == -0.15
+    # both integrators swing beyond the ends of their gain tables and between their points
+    assert np.any(np.abs(i1) < 0.1) and np.any(np.abs(i2) < 0.05)
+
+
+def test_seeds_of_a_batch_differ():
+    bits, _, _ = loop.run_batch(NOISY, [tone(-4, 3000)], [1, 2])
+    assert not np.array_equal(bits[0, 0], bits[0, 1])
+
+
+@pytest.mark.parametrize("levels", [
+    [-0.2, 0.0, 0.05, 0.2],
+    [-1.0, -0.999, -0.998, 0.0, 1e-6, 0.5],
+    # so close that the buckets run out and several steps go through one bucket
+    [0.0, 1e-9, 2e-9, 3e-9, 1.0],
+], ids=["even", "uneven", "crowded"])
+def test_gain_table_at_an_array_is_its_call_at_each_level(levels):
+    table = loop.GainTable(levels, np.linspace(100.0, 900.0, len(levels))[::-1] + 50 * np.arange(len(levels)) ** 2)
+    edges = np.array(levels)
+    found = np.concatenate((np.linspace(-1.5, 1.5, 3001), edges, np.nextafter(edges, -np.inf), np.nextafter(edges, np.inf),
+                            np.random.default_rng(2).uniform(-1e-9, 4e-9, 1000)))
+    assert np.array_equal(table.at(found), [table(level) for level in found.tolist()])
+
+
+def test_crowded_gain_table_takes_several_steps():
+    assert loop.GainTable([0.0, 1e-9, 2e-9, 3e-9, 1.0], [1.0, 2.0, 3.0, 4.0, 5.0]).steps > 1
+
+
+def test_quiet_seeds_run_without_noise():
+    inputs = [tone(-4, 3000), tone(-1, 3000)]
+    quiet = replace(NOISY, input_noise=0.0, stage2_noise=0.0)
+    bits, i1, _ = loop.run_batch(NOISY, inputs, [2], quiet_seeds=[2, 5])
+    assert bits.shape == (2, 3, 3000)
+    for record, inputs_of_record in enumerate(inputs):
+        assert np.array_equal(loop.run(NOISY, inputs_of_record, 2)[0], bits[record, 0])
+        for column, seed in ((1, 2), (2, 5)):
+            alone = loop.run(quiet, inputs_of_record, seed)
+            assert np.array_equal(alone[0], bits[record, column])
+            assert np.array_equal(alone[1], i1[record, column])
+    assert not np.array_equal(bits[0, 0], bits[0, 1])
+
+
+def test_batch_with_a_gain_function():
+    parameters = replace(NOISY, gain1=lambda level: 300.0 + 1000.0 * level**2)
+    inputs = [tone(-4, 2000)]
+    bits, i1, i2 = loop.run_batch(parameters, inputs, [1])
+    alone = loop.run(parameters, inputs[0], 1)
+    assert np.array_equal(alone[1], i1[0, 0]) and np.array_equal(alone[2], i2[0, 0])
+
+
+@pytest.mark.parametrize("inputs, seeds", [(np.zeros((0, 10)), [1]), (np.zeros(10), [1]), (np.zeros((2, 10)), [])])
+def test_garbled_batch_fails(inputs, seeds):
+    with pytest.raises(ValueError, match="a batch needs"):
+        loop.run_batch(IDEAL, inputs, seeds)
+
+
+def test_batch_of_unequal_records_fails():
+    with pytest.raises(ValueError):
+        loop.run_batch(IDEAL, [np.zeros(10), np.zeros(12)], [1])
+
+
+def test_sweep_averages_the_seeds():
+    amplitudes = 10 ** (np.array([-6.0, -3.0]) / 20)
+    parameters = loop.Parameters(input_noise=2e-3)
+    records = [[spectrum.sndr(loop.run(parameters, spectrum.sine(amplitude, CYCLES, LENGTH), seed)[0], CYCLES, OSR)
+                for seed in (4, 5)] for amplitude in amplitudes]
+    expected = [10 * np.log10(np.mean([10 ** (found / 10) * noise for found, noise in pair])
+                              / np.mean([noise for _, noise in pair])) for pair in records]
+    assert spectrum.sweep(parameters, amplitudes, [4, 5]) == pytest.approx(expected, abs=1e-9)
 
 
 # REPLAY
