@@ -42,16 +42,16 @@ class GainTable:
                                      np.concatenate(([0.0], np.diff(table), [0.0]))))
 
         # numpy's searchsorted mispredicts a branch at each halving, which made it most of the cost of a
-        # batch, so the index comes from equal buckets of the level range instead. The bucket of a level
-        # never falls as the level rises, so every table level of a lower bucket lies below a level and
-        # every one of a higher bucket above it, and a few steps over the levels of its own bucket give
-        # the index of bisect_right exactly.
+        # batch, so the index starts from buckets of equal width over the level range instead. The bucket
+        # of a level never falls as the level rises, so every table level of a lower bucket lies below a
+        # level and every one of a higher bucket above it, and steps over the levels of its own bucket
+        # give the index of bisect_right exactly. The buckets are half the median spacing wide, so that
+        # most hold one level or none.
         self.first = rising[0]
-        self.buckets = int(min(2**18, 2 ** np.ceil(np.log2((rising[-1] - rising[0]) / np.min(np.diff(rising))))))
+        spacing = np.median(np.diff(rising))
+        self.buckets = int(min(2**16, 2 ** np.ceil(np.log2(2 * (rising[-1] - rising[0]) / spacing))))
         self.scale = self.buckets / (rising[-1] - rising[0])
-        of_levels = self.bucket(rising)
-        self.starts = np.searchsorted(of_levels, np.arange(self.buckets), side="left").astype(np.int32)
-        self.steps = int(np.bincount(of_levels).max())
+        self.starts = np.searchsorted(self.bucket(rising), np.arange(self.buckets), side="left")
         self.ends = np.append(rising, np.inf)
 
     def __call__(self, level):
@@ -67,8 +67,12 @@ class GainTable:
     def at(self, levels):
         """The gain at each of an array of levels, with the same arithmetic as a call at one level."""
         index = self.starts.take(self.bucket(levels))
-        for _ in range(self.steps):
-            index += self.ends.take(index) <= levels
+        index += self.ends.take(index) <= levels
+        while True:
+            below = self.ends.take(index) <= levels
+            if not below.any():
+                break
+            index += below
         lower, span, base, change = self.rows.take(index, axis=0).T
         return base + (levels - lower) / span * change
 

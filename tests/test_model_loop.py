@@ -436,8 +436,9 @@ def test_gain_table_at_an_array_is_its_call_at_each_level(levels):
     assert np.array_equal(table.at(found), [table(level) for level in found.tolist()])
 
 
-def test_crowded_gain_table_takes_several_steps():
-    assert loop.GainTable([0.0, 1e-9, 2e-9, 3e-9, 1.0], [1.0, 2.0, 3.0, 4.0, 5.0]).steps > 1
+def test_crowded_gain_table_has_several_levels_in_a_bucket():
+    table = loop.GainTable([0.0, 1e-9, 2e-9, 3e-9, 1.0], [1.0, 2.0, 3.0, 4.0, 5.0])
+    assert np.max(np.bincount(table.bucket(np.array(table.levels)))) > 2
 
 
 def test_quiet_seeds_run_without_noise():
