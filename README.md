@@ -156,4 +156,4 @@ the open items (the run-cost note has the measurement).
 | `signoff/` | the two configurations, the copied locked limits and the list of open items |
 | `crossings/` | the configuration of the crossing corners |
 | `tests/` | tests of the modulator measurement, the model and its block simulations, the rule script and the netlist merge, with `cases/` and planted `faults/` |
-| `doc/` | datasheet, design review, run cost with its summing script, switch results, DC transfer, crossings, sine run, plots with their scripts, and one note for each design failure |
+| `doc/` | datasheet, design review, run cost with its summing script, switch results, DC transfer, crossings, sine run, the model's seeds with the script of each seed's peak, plots with their scripts, and one note for each design failure |

@@ -82,11 +82,20 @@ The model (`model/`) is the loop written as the charge equations of the two dela
 | capacitor mismatch | each unit drawn with a relative sigma of 1% over the square root of its area in um², the kit's cap_cmim mismatch model (IHP SG13G2 open PDK, ngspice model library, MIM capacitor mismatch section): 0.078% for the 250 fF unit, 0.196% for the 40 fF unit |
 | noise | kT/C of Cs1 in φ1, and `.noise` of the first integrator held in φ2 (noise budget below) |
 
-The bench sweeps a coherent sine (37 cycles in 2^16 clocks, 2.89 kHz) from -12 to -1 dBFS with seed 1, computes the SNDR in 20 kHz with a Blackman window, and prints the peak.
+The bench sweeps a coherent sine (37 cycles in 2^16 clocks, 2.89 kHz) at twelve amplitudes from -12 to -1 dBFS, computes the SNDR in 20 kHz with a Blackman window, and prints the peak. Each seed draws the capacitor mismatch, the input noise and the second-stage noise, in that order, so one seed's peak moves with its draws. With the fast_hot parameters, seeds 1 to 10 each alone give peaks from 77.70 to 79.15 dB, a spread wider than the margin over 78 dB (note on the model's seeds). So the bench runs every amplitude with each of seeds 1 to 16:
+
+- The peak SNDR (`sndr_peak_db`) is the SNDR of the tone's power and the in-band noise power, each averaged over seeds 1 to 8 at each amplitude. Powers are averaged and not decibels, so the figure is the SNDR of the mean noise power.
+- The same peak over seeds 9 to 16 is printed beside it (`sndr_peak_check_db`), with the difference of the two (`sndr_seed_spread_db`), so that each run shows the spread of the estimate. The project's row `sndr_margin` asks 80 dB of the averaged peak, 2 dB over the specification's 78 dB, so that a pass has margin beyond that spread.
+- The total in-band noise and the quantization noise and distortion of the noise budget (`noise_total_dbfs`, `noise_quantization_dbfs`) are averaged over seeds 1 to 8 at the peak in the same way, the latter from seeds 1 to 8 run again with both noise sources off.
+- Peak I1 and I2 are the largest over seeds 1 to 8 at the peak.
+
+All 288 records (12 amplitudes, 16 seeds and 8 seeds without noise) run as one batch, whose clock loop steps numpy arrays over every record with the equations of the single-record loop. A test holds the batch to the single-record loop bit for bit. `sweep.csv` in the bench's folder has the SNDR at each amplitude over seeds 1 to 8, over seeds 9 to 16 and without noise.
+
+The figures in the results tables below are from the CI run of commit 75fe7c6, whose bench took seed 1 alone. The seed-averaged figures of `make model` on the present circuits are in the note on the model's seeds.
 
 ![SNDR against input amplitude](sndr_amplitude.png)
 
-The plot is from the run of `make model` on commit 8570a4e (model, extracted OTA), drawn by `doc/plot_results.py`.
+The plot is from the run of `make model` on commit 8570a4e (model, extracted OTA), whose bench took seed 1 alone, drawn by `doc/plot_results.py`. The script now also draws the curve over seeds 9 to 16 dashed.
 
 ## Results
 
@@ -179,7 +188,7 @@ These figures are estimates from `.noise`. ngspice has no periodic noise analysi
 - Noise above 20 kHz is sampled and aliased evenly over the Nyquist band, so 1/128 of it falls in band.
 - Noise in the band is the white floor with a flicker line fitted from 5 to 200 kHz, integrated from 78 Hz (one bin of 2^16 clocks) to 20 kHz. Below about 1 kHz the held network integrates summing-node leakage that a clocked summing node never sees, which the direct integral prints for comparison.
 - The sampling kT/C of φ1 is 2kT/Cs1 differential at the corner's temperature and measured capacitance, aliased like the wideband part. kT/C of the second stage (4kT/(Cs2 + Cd2)) enters the model at I2 and is shaped by the loop.
-- The model adds the input-referred noise each clock as a white sequence with seed 1.
+- The model adds the input-referred noise each clock as a white sequence, one for each of its seeds (section Model).
 
 The poly resistor of the bias (rppd, the kit's OSDI r3_cmc device) is listed with its own noise in the run, and the bench fails if it makes none. Its share is below 10⁻⁸ in band, because it sets only the common bias.
 
