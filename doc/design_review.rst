@@ -15,6 +15,10 @@ no loop coefficient, common-mode level or block boundary, so it had no fresh rev
 Cases 24 to 27 come from a later review of the landed circuits, which ran one open-loop simulation
 of the first integrator and numpy runs of the loop, and found that the modulator deck's own error
 could explain the third harmonic of the long sine run. They changed benches and the deck only.
+Cases 28 to 32 come from a review of the landed circuits and model, which swept the model over
+noise seeds and ran the first integrator through large steps. They changed the OTA inside its cell,
+the model's estimator and benches, and no loop coefficient, common-mode level or block boundary,
+so they had no fresh review of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -31,10 +35,10 @@ could explain the third harmonic of the long sine run. They changed benches and 
      - high
      - ``ota`` brings out ``cmfb``. Each small-signal bench runs a clocked transient first and then
        holds ``cmfb`` and the OTA inputs through 1 TΩ at the values found.
-     - ``ota_ac`` and ``ota_loop`` print their output common mode and fail beyond 10 mV of target.
-       The planted fault ``ota_ac_without_hold`` removes the hold. The bench then stops on that
-       check and prints no gain, which signoff does not count as a catch of ``ota_gain``, so the
-       fault is a listed miss in the open items. In this landing.
+     - ``ota_loop`` prints its output common mode and fails beyond 10 mV of target, and ``ota_ac``
+       prints its distance from target, held to 10 mV by the project row
+       ``ota_output_common_mode`` (case 32). The planted fault ``ota_ac_without_hold`` removes the
+       hold and fails that row. In the first landing.
    * - 2
      - The settling budget left out the kick of the virtual ground (about 0.42 V on the worst step).
        At slow_cold the OTA slews for most of the phase and misses 0.1%.
@@ -256,3 +260,63 @@ could explain the third harmonic of the long sine run. They changed benches and 
        at fast_hot on a longer record, remain open items.
      - ``make sine`` on the accurate deck, recorded in the note on the sine run with the deck's
        measured floor, and the open item ``sine-third-harmonic``. In this landing.
+
+   * - 28
+     - The ``sndr`` row read 78.7 dB at fast_hot from one amplitude sweep with noise seed 1. With
+       seeds 1 to 10 the same sweep peaks between 77.7 and 79.15 dB, so one seed in ten fails the
+       row and the estimate's spread is as large as its margin.
+     - high
+     - The model's peak SNDR averages the tone's and the in-band noise power over seeds 1 to 8 at
+       each amplitude, and every run also prints the peak over seeds 9 to 16 and the difference.
+       The records run as one numpy batch, held bit for bit to the single-record loop by a test,
+       so the sweep costs about 0.2 s more (note on the model's seeds).
+     - ``sndr``, ``sndr_typical`` and ``sndr_stretch`` on the averaged figure, with
+       ``sndr_peak_check_db`` and ``sndr_seed_spread_db`` printed at every corner, and the tests of
+       the averaged estimator. In this landing.
+   * - 29
+     - The seed-averaged peak is 78.36 dB at fast_hot on the first cut, 0.36 dB over the
+       specification. The first integrator's in-band flicker noise is the largest term, and the
+       boosters' small devices give half of it. Mending cases 30 and 31 as they stand takes more
+       current in exactly these devices.
+     - high
+     - The second cut gives the booster devices four times their area, its followers and their
+       sources L of 1 and 2 um, and the pMOS cascodes L of 1 um, which also raises the gain at the
+       swing at fast_hot. The model then reads 78.70 dB at fast_hot (78.61 dB over seeds 9 to 16),
+       80.38 dB at typical and 81.37 dB at slow_cold. Seven recorded attempts show 80 dB at
+       fast_hot out of reach without chopping or a change of the architecture (note on the SNDR
+       margin at fast_hot).
+     - The project row ``sndr_margin`` (80 dB at every corner), listed as unmet at fast_hot with its
+       best figure in the open items. In this landing.
+   * - 30
+     - The OTA's sinks carried 83 uA against a tail of 92 uA. On a large step the fully steered pair
+       turned one nMOS cascode off for up to 13 ns, its booster output fell into triode and the fold
+       node undershot, so the lost charge grew with the step. OTA2 had the same flaw, and no bench
+       measured its settling.
+     - medium
+     - The sinks carry 1.1 times the tail at every corner, and the pMOS sources, now a fixed part on
+       the bias and a CMFB-controlled part, carry the rest (note on the OTA sinks). A new bench
+       settles the second integrator against a slow copy.
+     - The project rows ``int1_fold_high`` and ``int1_fold_low`` on the fold nodes through the
+       settling bench's steps, ``int2_settling``, and the planted fault ``ota_sinks_below_tail``
+       (sinks back at 0.88 of the tail), caught by ``int1_fold_high_typical``. In this landing.
+   * - 31
+     - The boosters' 0.25 pF capacitors put their unity gain at about a quarter of the integrator's
+       closed-loop bandwidth, against the rule for gain boosting, which leaves a slow pole-zero
+       doublet (the model's fitted time constant of 7 to 10 ns).
+     - medium
+     - None that served. Without the capacitors OTA2's booster still missed the rule on the
+       schematic, the drawn OTA's booster wiring halved both boosters' crossings, and the booster's
+       wideband noise took the fast_hot peak under the specification's 78 dB. The capacitors stay,
+       their comment now says why, and the settling and charge-linearity rows show the doublet's
+       cost (note on the booster bandwidth).
+     - ``ota_loop`` measures each booster loop with the main loop in phase 2. The project rows
+       ``booster_bandwidth`` and ``booster_loop_pm`` stand in the open items while the first is
+       missed. In this landing.
+   * - 32
+     - The planted fault ``ota_ac_without_hold`` stood as a listed miss, because ``ota_ac`` stopped
+       on its own common-mode check and printed no figure.
+     - low
+     - ``ota_ac`` prints the output common mode's distance from 0.5 V as a figure in place of the
+       stop.
+     - The project row ``ota_output_common_mode`` (10 mV at every corner), which the fault now
+       fails. In this landing.
