@@ -43,6 +43,10 @@ first integrator settling against the same circuit clocked four times slower
 * ONE RUN, ITS INITIAL STATE AND OPTIONS
 .include benches/int1_settle_circuit.sp
 
+* fold nodes and booster outputs of the amplifier, for the levels through the steps
+.save v(xcopy.xintegrator.xota.foldp) v(xcopy.xintegrator.xota.foldn)
++ v(xcopy.xintegrator.xota.boost_gate_p) v(xcopy.xintegrator.xota.boost_gate_n)
+
 .control
 * FINDING RUN
 option reltol=1e-3
@@ -88,11 +92,13 @@ let summing = (v(xcopy.xintegrator.ota_inn) + v(xcopy.xintegrator.ota_inp)) / 2
 let test_samples = vector(9)
 let test_common_worst = 0
 let test_summing_worst = 0
+let test_times = vector(9)
 let index = 0
 while index < 9
   let fall = neutral_clocks + 1 + index
   meas tran test_end when v(phi2)=$&edge fall=$&fall td=$&start_time
   let test_end = test_end - 0.5n
+  let test_times[index] = test_end
   meas tran test_value find i1 at=$&test_end
   meas tran test_common find common at=$&test_end
   meas tran test_summing find summing at=$&test_end
@@ -100,6 +106,28 @@ while index < 9
   let test_common_worst = max(test_common_worst, abs(test_common - 0.5))
   let test_summing_worst = max(test_summing_worst, abs(test_summing - vrefn_level))
   let index = index + 1
+end
+
+* fold nodes and booster outputs from the last neutral sample to the last measured one
+* A fold node that rises means that its nMOS cascode has turned off, and one that falls far means
+* that its sink has left saturation. A low booster output means that the booster's input device
+* is in triode and its recovery is slow.
+let steps_from = test_times[0]
+let steps_to = test_times[8]
+let fold_high_v = 0
+let fold_low_v = 0
+let booster_low_v = 0
+meas tran foldp_high max v(xcopy.xintegrator.xota.foldp) from=$&steps_from to=$&steps_to
+meas tran foldn_high max v(xcopy.xintegrator.xota.foldn) from=$&steps_from to=$&steps_to
+meas tran foldp_low min v(xcopy.xintegrator.xota.foldp) from=$&steps_from to=$&steps_to
+meas tran foldn_low min v(xcopy.xintegrator.xota.foldn) from=$&steps_from to=$&steps_to
+meas tran boostp_low min v(xcopy.xintegrator.xota.boost_gate_p) from=$&steps_from to=$&steps_to
+meas tran boostn_low min v(xcopy.xintegrator.xota.boost_gate_n) from=$&steps_from to=$&steps_to
+let fold_high_v = max(foldp_high, foldn_high)
+let fold_low_v = min(foldp_low, foldn_low)
+let booster_low_v = min(boostp_low, boostn_low)
+if fold_high_v <= 0 | fold_low_v <= 0 | booster_low_v <= 0
+  echo "Error: no level of the fold nodes or booster outputs through the steps"
 end
 
 * integrating phase of the first measured clock
@@ -146,6 +174,9 @@ let test_samples = tran2.test_samples
 let test_common_worst = tran2.test_common_worst
 let test_summing_worst = tran2.test_summing_worst
 let window_ns = tran2.window_ns
+let fold_high_v = tran2.fold_high_v
+let fold_low_v = tran2.fold_low_v
+let booster_low_v = tran2.booster_low_v
 let step = vector(8)
 let step[0] = -0.6
 let step[1] = -0.3
@@ -193,5 +224,8 @@ echo "preset_i1_v = $&preset"
 echo "window_ns = $&window_ns"
 echo "error_pct = $&error_pct"
 echo "charge_nonlinearity_pct = $&charge_nonlinearity_pct"
+echo "fold_high_v = $&fold_high_v"
+echo "fold_low_v = $&fold_low_v"
+echo "booster_low_v = $&booster_low_v"
 .endc
 .end

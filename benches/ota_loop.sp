@@ -136,14 +136,35 @@ rcmfb_second second_servo second_cmfb 1e8
 * ngspice's transient fallback, and it is read 8 us later.
 .nodeset v(first_outp)=0.5 v(first_outn)=0.5 v(first_inp)={vrefn} v(first_inn)={vrefn} v(first_cmfb)={vdd-0.45}
 .nodeset v(second_outp)=0.5 v(second_outn)=0.5 v(second_inp)={vrefn} v(second_inn)={vrefn} v(second_cmfb)={vdd-0.4}
+* The boosted cascodes gave a second solution at ff, 1.32 V and -40 C in phase 2, with the outputs
+* 15 mV high and no booster crossing, so the fold nodes and booster outputs start near their levels.
+.nodeset v(xota1.foldp)=0.18 v(xota1.foldn)=0.18 v(xota1.boost_gate_p)=0.5 v(xota1.boost_gate_n)=0.5
+.nodeset v(xota2.foldp)=0.14 v(xota2.foldn)=0.14 v(xota2.boost_gate_p)=0.42 v(xota2.boost_gate_n)=0.42
 
 * common-mode loop broken for ac by a 1 F capacitor from cmfb to ground, switched in by alter
 ckill_first first_cmfb first_kill 1e-18
 rkill_first first_kill 0 1
 ckill_second second_cmfb second_kill 1e-18
 rkill_second second_kill 0 1
+
+* Booster loops, broken for ac as the common-mode loop is: a current into each booster output, and a
+* 1 F capacitor that holds the booster's input (the follower output) still, switched in by alter. A
+* top-level element reaches a net inside an OTA by its flattened name.
+iboost_first_p 0 xota1.boost_gate_p dc 0 ac 0
+iboost_first_n 0 xota1.boost_gate_n dc 0 ac 0
+iboost_second_p 0 xota2.boost_gate_p dc 0 ac 0
+iboost_second_n 0 xota2.boost_gate_n dc 0 ac 0
+ckill_boost_first_p xota1.follow_p boost_kill_first_p 1e-18
+rkill_boost_first_p boost_kill_first_p 0 1
+ckill_boost_first_n xota1.follow_n boost_kill_first_n 1e-18
+rkill_boost_first_n boost_kill_first_n 0 1
+ckill_boost_second_p xota2.follow_p boost_kill_second_p 1e-18
+rkill_boost_second_p boost_kill_second_p 0 1
+ckill_boost_second_n xota2.follow_n boost_kill_second_n 1e-18
+rkill_boost_second_n boost_kill_second_n 0 1
 .control
 save vdd first_inp first_inn first_sump first_sumn first_outp first_outn first_cmfb vinject_first_p#branch vinject_first_n#branch vhold_first_p#branch vhold_first_n#branch vcmfb_first#branch second_inp second_inn second_sump second_sumn second_outp second_outn second_cmfb vinject_second_p#branch vinject_second_n#branch vhold_second_p#branch vhold_second_n#branch vcmfb_second#branch
++ xota1.boost_gate_p xota1.boost_gate_n xota2.boost_gate_p xota2.boost_gate_n
 tran 0.5n 8.0078125u
 let high = vecmax(v(vdd))
 set high = "$&high"
@@ -465,6 +486,15 @@ if crossing = 0
 end
 echo "pm_ota1_phase2_deg = $&margin_at"
 set pm_ota1_phase2 = "$&margin_at"
+let closed = mag(loop/(1 + loop))
+let bandwidth = 0
+meas ac bandwidth when closed=0.7071 fall=1
+if bandwidth = 0
+  echo "Error: no closed-loop bandwidth for ota1 in phase 2"
+end
+let bandwidth_mhz = bandwidth/1e6
+echo "closed_loop_bandwidth_ota1_mhz = $&bandwidth_mhz"
+set bandwidth_ota1 = "$&bandwidth_mhz"
 let through = vinject_second_p#branch - vinject_second_n#branch
 let ti = (2 + through)/(-through)
 let tv = {$voltage_plot}.tv_second
@@ -480,6 +510,15 @@ if crossing = 0
 end
 echo "pm_ota2_phase2_deg = $&margin_at"
 set pm_ota2_phase2 = "$&margin_at"
+let closed = mag(loop/(1 + loop))
+let bandwidth = 0
+meas ac bandwidth when closed=0.7071 fall=1
+if bandwidth = 0
+  echo "Error: no closed-loop bandwidth for ota2 in phase 2"
+end
+let bandwidth_mhz = bandwidth/1e6
+echo "closed_loop_bandwidth_ota2_mhz = $&bandwidth_mhz"
+set bandwidth_ota2 = "$&bandwidth_mhz"
 alter @iinject_first_p[acmag] = 0
 alter @iinject_first_n[acmag] = 0
 alter @iinject_second_p[acmag] = 0
@@ -528,6 +567,91 @@ alter ckill_second = 1e-18
 alter @icm_second_p[acmag] = 0
 alter @icm_second_n[acmag] = 0
 
+* booster loops from the impedance at each booster output, with the booster input free and held
+alter @iboost_first_p[acmag] = 1
+alter @iboost_second_p[acmag] = 1
+alter @iboost_first_n[acmag] = 1
+alter @iboost_second_n[acmag] = 1
+ac dec 40 100k 3g
+let zb_first_p = v(xota1.boost_gate_p)
+let zb_first_n = v(xota1.boost_gate_n)
+let zb_second_p = v(xota2.boost_gate_p)
+let zb_second_n = v(xota2.boost_gate_n)
+set boost_plot = $curplot
+alter ckill_boost_first_p = 1
+alter ckill_boost_first_n = 1
+alter ckill_boost_second_p = 1
+alter ckill_boost_second_n = 1
+ac dec 40 100k 3g
+let loop = v(xota1.boost_gate_p)/{$boost_plot}.zb_first_p - 1
+let loop_mag = mag(loop)
+let loop_phase = 180/pi*cph(loop)
+let crossing = 0
+meas ac crossing when loop_mag=1 fall=1
+let margin = 180 + loop_phase
+meas ac margin_at find margin at=crossing
+if crossing = 0
+  echo "Error: no unity loop gain crossing for booster_ota1_p"
+end
+let crossing_mhz = crossing/1e6
+echo "booster_ota1_p_mhz = $&crossing_mhz"
+echo "booster_pm_ota1_p_deg = $&margin_at"
+set booster_ota1_p = "$&crossing_mhz"
+set booster_pm_ota1_p = "$&margin_at"
+let loop = v(xota1.boost_gate_n)/{$boost_plot}.zb_first_n - 1
+let loop_mag = mag(loop)
+let loop_phase = 180/pi*cph(loop)
+let crossing = 0
+meas ac crossing when loop_mag=1 fall=1
+let margin = 180 + loop_phase
+meas ac margin_at find margin at=crossing
+if crossing = 0
+  echo "Error: no unity loop gain crossing for booster_ota1_n"
+end
+let crossing_mhz = crossing/1e6
+echo "booster_ota1_n_mhz = $&crossing_mhz"
+echo "booster_pm_ota1_n_deg = $&margin_at"
+set booster_ota1_n = "$&crossing_mhz"
+set booster_pm_ota1_n = "$&margin_at"
+let loop = v(xota2.boost_gate_p)/{$boost_plot}.zb_second_p - 1
+let loop_mag = mag(loop)
+let loop_phase = 180/pi*cph(loop)
+let crossing = 0
+meas ac crossing when loop_mag=1 fall=1
+let margin = 180 + loop_phase
+meas ac margin_at find margin at=crossing
+if crossing = 0
+  echo "Error: no unity loop gain crossing for booster_ota2_p"
+end
+let crossing_mhz = crossing/1e6
+echo "booster_ota2_p_mhz = $&crossing_mhz"
+echo "booster_pm_ota2_p_deg = $&margin_at"
+set booster_ota2_p = "$&crossing_mhz"
+set booster_pm_ota2_p = "$&margin_at"
+let loop = v(xota2.boost_gate_n)/{$boost_plot}.zb_second_n - 1
+let loop_mag = mag(loop)
+let loop_phase = 180/pi*cph(loop)
+let crossing = 0
+meas ac crossing when loop_mag=1 fall=1
+let margin = 180 + loop_phase
+meas ac margin_at find margin at=crossing
+if crossing = 0
+  echo "Error: no unity loop gain crossing for booster_ota2_n"
+end
+let crossing_mhz = crossing/1e6
+echo "booster_ota2_n_mhz = $&crossing_mhz"
+echo "booster_pm_ota2_n_deg = $&margin_at"
+set booster_ota2_n = "$&crossing_mhz"
+set booster_pm_ota2_n = "$&margin_at"
+alter ckill_boost_first_p = 1e-18
+alter ckill_boost_first_n = 1e-18
+alter ckill_boost_second_p = 1e-18
+alter ckill_boost_second_n = 1e-18
+alter @iboost_first_p[acmag] = 0
+alter @iboost_second_p[acmag] = 0
+alter @iboost_first_n[acmag] = 0
+alter @iboost_second_n[acmag] = 0
+
 * WORST CASES
 let pm_deg = $pm_ota1_phase1
 let cm_pm_deg = $cm_pm_ota1_phase1
@@ -543,5 +667,19 @@ foreach value $cm_pm_ota1_phase2 $cm_pm_ota2_phase1 $cm_pm_ota2_phase2
 end
 echo "pm_deg = $&pm_deg"
 echo "cm_pm_deg = $&cm_pm_deg"
+
+* booster against the loop in phase 2: the slower booster of each OTA over that OTA's bandwidth
+let booster_mhz = min(min($booster_ota1_p, $booster_ota1_n), min($booster_ota2_p, $booster_ota2_n))
+let booster_pm_deg = min(min($booster_pm_ota1_p, $booster_pm_ota1_n), min($booster_pm_ota2_p, $booster_pm_ota2_n))
+let ratio_ota1 = min($booster_ota1_p, $booster_ota1_n) / $bandwidth_ota1
+let ratio_ota2 = min($booster_ota2_p, $booster_ota2_n) / $bandwidth_ota2
+let booster_ratio = min(ratio_ota1, ratio_ota2)
+let bandwidth_mhz = max($bandwidth_ota1, $bandwidth_ota2)
+echo "booster_ratio_ota1 = $&ratio_ota1"
+echo "booster_ratio_ota2 = $&ratio_ota2"
+echo "booster_mhz = $&booster_mhz"
+echo "closed_loop_bandwidth_mhz = $&bandwidth_mhz"
+echo "booster_ratio = $&booster_ratio"
+echo "booster_pm_deg = $&booster_pm_deg"
 .endc
 .end

@@ -132,6 +132,7 @@ rows = [
     *folded("xmcnp", "xmcnn"),
     matched("xmcpp", "xmcpn", middle=["xmrsc"]),
     matched("xmsp", "xmsn", middle=["xmrs"]),
+    matched("xmsfp", "xmsfn", middle=["xmrfs"]),
     matched("xminp", "xminn"),
     array("xmtailc", middle=["xmpbc", "xmpnc", "xmric"]) + whole(["xmpd"]),
     array("xmtail", middle=["xmfollow_source_p", "xmpb", "xmri", "xmpe", "xmpq", "xmpn",

@@ -281,6 +281,11 @@ rcmfb_hold cmfb_servo cmfb 1e8 noisy=0
 * every stepping method, and the transient fallback left the outputs 90 mV apart.
 .options itl1=500
 
+* With the second cut's larger booster devices the same solve at typical failed again and fell back
+* to a transient, so the fold nodes and booster outputs start near their levels in phase 2.
+.nodeset v(xintegrator.xota.foldp)=0.19 v(xintegrator.xota.foldn)=0.19
+.nodeset v(xintegrator.xota.boost_gate_p)=0.52 v(xintegrator.xota.boost_gate_n)=0.52
+
 .control
 * The clocked transient starts from uic, so no operating point comes before the hold's.
 save outp outn cmfb xintegrator.ota_inn xintegrator.ota_inp
