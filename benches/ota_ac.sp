@@ -62,11 +62,14 @@ alter vcmfb_hold dc = $cmfb_found
 alter vocm_target dc = $ocm_transient
 alter @ecmfb_servo[gain] = 10
 op
+
+* output common mode off its 0.5 V target
 let ocm_op = (v(outp) + v(outn))/2
+let output_cm_offset_mv = 1000 * abs(ocm_op - 0.5)
 echo "output_cm = $&ocm_op"
-if abs(ocm_op - 0.5) > 0.01
-  echo "Error: output common mode $&ocm_op V, more than 10 mV from 0.5 V"
-end
+echo "output_cm_offset_mv = $&output_cm_offset_mv"
+set output_cm = "$&ocm_op"
+set output_cm_offset_mv = "$&output_cm_offset_mv"
 
 ac dec 10 1 1e9
 let gain = db(v(outp) - v(outn))
@@ -75,26 +78,33 @@ let slope = 10^(gain_db/20)
 set slope = "$&slope"
 
 * swing point, 0.14 V per side, found by secant steps on the input difference
-let difference = 280/$slope
-set difference = "$&difference"
-set last_difference = 0
-set last_output = 0
-repeat 6
-  alter vdifference dc = $difference
-  op
-  let output = v(outp) - v(outn)
-  let next = $difference + (0.28 - output)*($difference - $last_difference)/(output - $last_output)
-  set last_difference = $difference
-  set last_output = "$&output"
-  set difference = "$&next"
+* The search is skipped when the output common mode is more than 0.1 V off, so that the common-mode
+* row still gets its value. With the CMFB control net floating, 0.3 to 0.43 V off, the search ended
+* far from 0.28 V and stopped the run. The swing row then gets no value and fails.
+if $output_cm_offset_mv < 100
+  let difference = 280/$slope
+  set difference = "$&difference"
+  set last_difference = 0
+  set last_output = 0
+  repeat 6
+    alter vdifference dc = $difference
+    op
+    let output = v(outp) - v(outn)
+    let next = $difference + (0.28 - output)*($difference - $last_difference)/(output - $last_output)
+    set last_difference = $difference
+    set last_output = "$&output"
+    set difference = "$&next"
+  end
+  echo "swing_output_v = $last_output"
+  let miss = abs($last_output - 0.28)
+  if miss > 0.002
+    echo "Error: swing point not reached, differential output $last_output V"
+  end
+  ac dec 10 1 1e9
+  let gain = db(v(outp) - v(outn))
+  meas ac gain_swing_db find gain at=10
+else
+  echo "swing point not searched, output common mode $output_cm V"
 end
-echo "swing_output_v = $last_output"
-let miss = abs($last_output - 0.28)
-if miss > 0.002
-  echo "Error: swing point not reached, differential output $last_output V"
-end
-ac dec 10 1 1e9
-let gain = db(v(outp) - v(outn))
-meas ac gain_swing_db find gain at=10
 .endc
 .end
