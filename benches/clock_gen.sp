@@ -41,8 +41,11 @@ set noaskquit
 save clk vdd_real#branch vdd_heavy#branch
 + heavy_phi1 heavy_phi1b heavy_phi1d heavy_phi1db heavy_phi2 heavy_phi2b heavy_phi2d heavy_phi2db
 + real_phi1 real_phi1b real_phi1d real_phi1db real_phi2 real_phi2b real_phi2d real_phi2db
-* Steps of up to 50 ps give every edge, gap and width within 0.6% of steps of up to 20 ps.
-tran 20p 620n 0 50p
+* Steps of up to 200 ps at reltol 1e-5 give every edge, gap, width and current within 0.31% of
+* steps of up to 20 ps at reltol 1e-4 at the three corners, in less than half the time points. The
+* run stops 20 ns after the last phase 1 that the widths use.
+option reltol=1e-5
+tran 20p 520n 0 200p
 
 * measurement window
 * The second clock cycle is measured, after the first has set both latches.

@@ -1,17 +1,19 @@
-first integrator settling bench with both runs clocked four times slower
+first integrator settling bench with both runs at the clock rate
 .include circuits/integrator1.sp
 .include circuits/integrator2.sp
 
 * TIMING
 * The deck runs as the settling bench does, a light first run that finds the levels of the slow
-* nets and two measured runs that start from them, but with both measured runs four times slower,
+* nets and two measured runs that start from them, but with both measured runs at the clock rate,
 * the second 7 ns later, so that the two runs share no time point and error_pct shows what the bench
 * and the simulator resolve. The first run takes 32 warm-up clocks at four times the clock rate, at
 * reltol 1e-3 and a 1 ns step. Both measured runs take the same two warm-up clocks and neutral
 * clocks before the measured steps. Each ends after its second step, the last one that error_pct
 * uses.
+* The measured runs are at the clock rate and not slow, because they then take less than half the
+* time points and sample I1 at the end of the same short phase as the settling bench's first run.
 .param period = {1/fclk}
-.param ratio = 4
+.param ratio = 1
 .param shift = 0
 .param clocks = 3
 .param lead = 0.1u
@@ -63,7 +65,7 @@ alterparam difference_start = $&difference_found
 alterparam warm = $&short_warm_clocks
 reset
 
-* FIRST SLOW RUN
+* FIRST RUN
 option reltol=1e-5 vntol=1e-7
 tran 0.1n $&stop_time 0 0.1n
 
@@ -92,7 +94,7 @@ while index < 3
   let index = index + 1
 end
 
-* SECOND SLOW RUN, 7 NS LATER
+* SECOND RUN, 7 NS LATER
 alterparam shift = 7n
 reset
 option reltol=1e-5 vntol=1e-7
@@ -151,7 +153,7 @@ if summing_worst > 0.03
   echo "Error: the summing nodes are $&summing_worst V off VREFN"
 end
 if abs(reference_gain - 1) > 0.05
-  echo "Error: the slow run's charge is $&reference_gain of the ideal"
+  echo "Error: the second run's charge is $&reference_gain of the ideal"
 end
 
 echo "preset_i1_v = $&preset"

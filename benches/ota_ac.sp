@@ -40,11 +40,11 @@ rcmfb_hold cmfb_servo cmfb 1e8
 
 * The start of this clocked transient can come from ngspice's transient fallback, because the CMFB
 * control net has no DC path. No figure is read there. The op and ac below start from the levels
-* found after 6 us and converge without the fallback. With steps of up to 2 ns, the output common
+* found after 6 us and converge without the fallback. With steps of up to 5 ns, the output common
 * mode found at 6 us is within 0.1 mV of the one found at 8 us with steps of 0.5 ns.
 .control
 save outp outn cmfb vdd
-tran 0.5n 6u 0 2n
+tran 0.5n 6u 0 5n
 let ocm = (v(outp) + v(outn))/2
 meas tran cmfb_found avg v(cmfb) from=5.609375u to=6u
 meas tran ocm_transient avg ocm from=5.609375u to=6u

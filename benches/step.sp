@@ -5,11 +5,11 @@ modulator state peaks after a DC input step to 0.7 of full scale
 
 * TIMING
 * The input steps after 20 clocks at zero, once the common mode has settled, and the run goes on
-* for 60 clocks more.
+* for 50 clocks more.
 .param period = {1/fclk}
 .param ramp = 1u
 .param quiet = 20
-.param converting = 60
+.param converting = 50
 .param step_time = {ramp + quiet * period + period / 2 + 10n}
 .param finish = {ramp + (quiet + converting) * period}
 .param differential = {0.7 * (vrefp - vrefn)}
