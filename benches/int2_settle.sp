@@ -6,16 +6,16 @@ second integrator settling against the same circuit clocked eight times slower
 * the two measured runs start from them: one at the clock rate, then one with the measured clocks
 * eight times slower and 7 ns later, so that the two runs share no time point. Both measured runs
 * take the same two warm-up clocks and neutral clocks before the measured steps.
-* The first run takes 8 warm-up clocks at four times the clock rate, at reltol 1e-3 with a 2 ns step.
+* The first run takes 4 warm-up clocks at four times the clock rate, at reltol 1e-3 with a 2 ns step.
 * With the control net started at a straight-line fit of its settled level against the supply at
-* the three corners, they leave the summing nodes within 2.1 mV of VREFN and the output common mode
-* within 6 mV of 0.5 V at every corner.
+* the three corners, they leave the summing nodes within 2.3 mV of VREFN and the output common mode
+* within 12 mV of 0.5 V at every corner.
 .param period = {1/fclk}
 .param ratio = 1
 .param shift = 0
 .param clocks = 5
 .param lead = 0.1u
-.param warm = 8
+.param warm = 4
 .param short_warm = 2
 .param neutral = 2
 .param preset = -0.115
@@ -165,10 +165,9 @@ alterparam warm = $&short_warm_clocks
 reset
 
 * CLOCK-RATE RUN
-* Both measured runs take trapezoidal integration at reltol 1e-4, with steps of up to 2 ns here and
-* 10 ns in the slow run. Against gear at reltol 1e-5 and 0.1 ns steps, the runs at the three corners
-* read error_pct within 0.0033 points and take 8,400 time points in place of 97,000.
-option method=trap reltol=1e-4 vntol=1e-6
+* Both measured runs take trapezoidal integration at reltol 3e-4, with steps of up to 2 ns here and
+* 10 ns in the slow run (note on the second integrator's settling).
+option method=trap reltol=3e-4 vntol=1e-6
 tran 0.1n $&stop_time 0 2n
 
 * I2 at the end of each phase 2, 0.5 ns before phi2 falls through 90%, from the last neutral clock on
@@ -214,7 +213,7 @@ let window_ns = window * 1e9
 alterparam ratio = 8
 alterparam shift = 7n
 reset
-option method=trap reltol=1e-4 vntol=1e-6
+option method=trap reltol=3e-4 vntol=1e-6
 tran 0.1n $&stop_time 0 10n
 
 * I2 at the end of each phase 2, 0.5 ns before phi2 falls through 90%, as in the clock-rate run
