@@ -142,3 +142,71 @@ on commit e777152 with one or two other simulations took 404 points a clock (wit
 at 3.7 ms a point, 1.51 s a clock, against 638 points at 2.6 ms, 1.65 s a clock, for the deck with
 marks at the start of this work. The tighter Newton tolerance and the longer steps between the
 switching take more iterations a point, so a clock costs only about 10% less.
+
+## Block benches and the second integrator's settling bench
+
+The second integrator's settling bench (`int2_settle`, note on the second integrator's settling)
+adds about 1.6 core-minutes at the three corners. We paid for it in five block benches, each
+checked against its figures before the change at the three corners:
+
+- `clock_gen` takes steps of up to 200 ps at reltol 1e-5 in place of 50 ps at 1e-4, and stops at
+  520 ns in place of 620 ns, 20 ns after the last edge it measures. Every edge, gap, width and
+  current is within 0.31% of a run with 20 ps steps at the three corners, where the old deck was
+  within 0.50%. The row figures moved from 0.5967 to 0.5963 ns (clear gap, fast_hot) and from
+  1.2014 to 1.2007 ns (edges, slow_cold).
+- `comparator` stops 20 ns after its last measured strobe in place of running a fourth clock.
+  Every figure is the same to the printed digits. Longer steps were tried and dropped: with steps
+  of up to 100 ps at reltol 1e-5 the resolve time stayed within 0.6% of 5 ps steps, but the
+  comparator's mean supply current at fast_hot moved by 9%, in the averaged current and in the
+  charge drawn alike.
+- `ota_ac` takes steps of up to 5 ns in place of 2 ns in its 6 us transient. The output common
+  mode moved by at most 0.02 mV and stays within 0.05 mV of an 8 us run with 0.5 ns steps at the
+  three corners. The gains moved by at most 0.001 dB.
+- `step` runs 50 clocks after the input step in place of 60 and reads the summing common mode over
+  the last 20 of them. Up to its end the run is the old one, so the printed peaks of I1 and I2 did
+  not move. The row's figure moved from 0.012968 to 0.013026 V at typical (+0.45%), by -0.16% at
+  slow_cold and by -0.14% at fast_hot. At typical the new window starts 50 clocks after the supply
+  ramp, where the start still holds the summing common mode 0.06 mV above the largest value of the
+  old window.
+- `int1_settle_null` runs both measured copies at the clock rate in place of four times slower.
+  Its figure stayed 0 at typical and 1.1e-5% at slow_cold, and went from 4.4e-5% to 5e-5% at
+  fast_hot.
+
+Run time of each ngspice run in seconds, from the creation of its log to its last write. Each round
+ran the benches of commit 1df37f5 (before) and of commit 987359f (after) side by side, one run at a
+time each, while other simulations took the rest of the 8 cores.
+
+| Bench | Corner | Before, round 1 | After, round 1 | Before, round 2 | After, round 2 |
+|---|---|---|---|---|---|
+| `clock_gen` | typical | 13.7 | 7.3 | 13.4 | 9.3 |
+| `clock_gen` | slow_cold | 13.8 | 7.3 | 13.8 | 9.6 |
+| `clock_gen` | fast_hot | 13.2 | 7.8 | 14.7 | 8.7 |
+| `comparator` | typical | 13.6 | 11.6 | 16.8 | 13.2 |
+| `comparator` | slow_cold | 12.9 | 10.1 | 16.7 | 12.4 |
+| `comparator` | fast_hot | 13.2 | 10.2 | 18.1 | 13.6 |
+| `ota_ac` | typical | 9.7 | 8.6 | 12.4 | 10.8 |
+| `ota_ac` | slow_cold | 11.6 | 10.6 | 17.2 | 15.0 |
+| `ota_ac` | fast_hot | 8.2 | 6.7 | 10.2 | 8.5 |
+| `step` | typical | 161.8 | 166.8 | 180.7 | 154.9 |
+| `step` | slow_cold | 205.8 | 171.8 | 194.4 | 188.0 |
+| `step` | fast_hot | 162.3 | 140.1 | 168.0 | 135.1 |
+| `int1_settle_null` | typical | 151.5 | 107.6 | 140.6 | 110.7 |
+| `int1_settle_null` | slow_cold | 150.9 | 117.5 | 129.8 | 102.3 |
+| `int1_settle_null` | fast_hot | 134.6 | 96.4 | 174.7 | 101.3 |
+| sum in a sign-off, `int1_settle_null` at typical only | | 791 | 667 | 817 | 690 |
+
+The load moved the times of single runs by up to half. Transient Newton iterations at typical, which
+the load does not move, fell from 31,000 to 18,800 in `clock_gen`, from 82,100 to 64,100 in
+`comparator`, from 15,500 to 12,500 in `ota_ac` and from 176,000 to 129,100 in `int1_settle_null`,
+whose finding run takes 38,600 of them (copies of the decks with `rusage`, run outside the
+project's benches).
+
+`int2_settle` at commit 567fa31 took 31.1, 31.8 and 34.4 s at typical, slow_cold and fast_hot, 97 s
+in all, next to its tighter copy and other simulations (`signoff sim signoff/chudsm.toml
+int2_settle --corner typical,slow_cold,fast_hot --samples 0 -j 1 --out build/int2_final`). The five
+changes saved 125 and 127 s in the two rounds, so together they save about 30 s of a sign-off.
+
+In these runs the log of a run was created up to 355 s after its command file when the machine was
+full, while the run itself took its usual time. In the first run of the day, on a quiet machine,
+the two were within a second. `doc/bench_time.py` counts from the command file, so on a busy
+machine its sums include that wait.
