@@ -40,8 +40,8 @@ cnegative_vrefn negative_vrefn 0 0.1p
 .control
 set noaskquit
 save strobe q qb inp inn vdd_comparator#branch vdd_dac#branch
-* The run stops 20 ns after the last measured strobe. Up to there it takes the same steps as the
-* four-clock run before it and gives the same figures to the printed digits.
+* The run stops 20 ns after the last measured strobe. Up to there it takes the same steps as a
+* four-clock run and gives the same figures to the printed digits.
 let t_stop = 10n + 3*period + 20n
 tran 20p $&t_stop 0 20p
 
