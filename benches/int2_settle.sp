@@ -6,10 +6,10 @@ second integrator settling against the same circuit clocked eight times slower
 * the two measured runs start from them: one at the clock rate, then one with the measured clocks
 * eight times slower and 7 ns later, so that the two runs share no time point. Both measured runs
 * take the same two warm-up clocks and neutral clocks before the measured steps.
-* The first run takes 4 warm-up clocks at four times the clock rate, at reltol 1e-3 with a 2 ns step.
-* With the control net started at a straight-line fit of its settled level against the supply at
-* the three corners, they leave the summing nodes within 2.3 mV of VREFN and the output common mode
-* within 12 mV of 0.5 V at every corner.
+* The first run takes 4 warm-up clocks at four times the clock rate, at reltol 1e-3 with a 2 ns
+* step. With the control net started at a straight-line fit of its settled level against the
+* supply at the three corners, they leave the summing nodes within 2.3 mV of VREFN and the output
+* common mode within 12 mV of 0.5 V at every corner.
 .param period = {1/fclk}
 .param ratio = 1
 .param shift = 0
@@ -53,11 +53,11 @@ vmeasured_clock clock_source neutral_clock pulse(0 {vdd} {shift + start + neutra
 rclock clock_source clk 50
 
 * I1, CHANGED 10 NS INTO THE PHASE 2 BEFORE THE CLOCK THAT SAMPLES IT
-* Each step of I2 is 0.5 I1 less 0.15 of the reference difference by the bit, so I1 at its swing of
-* 0.28 V with the bit at either sign gives steps of 0.23 V and 0.05 V. The order is +0.23 (I1 high,
-* q = 0), -0.23 (I1 low, q = 1), +0.05 (I1 high, q = 1) and -0.05 V (I1 low, q = 0), from the
-* preset of -0.115 V. Warm-up clocks and the last neutral one take I1 at 0.18 V with q = 1, a step of
-* zero, and the first neutral one integrates the preset from I1 at -0.05 V with q = 1.
+* Each step of I2 is 0.5 I1 less 0.15 of the reference difference by the bit, so I1 at its swing
+* of 0.28 V with the bit at either sign gives steps of 0.23 V and 0.05 V. The order is +0.23 (I1
+* high, q = 0), -0.23 (I1 low, q = 1), +0.05 (I1 high, q = 1) and -0.05 V (I1 low, q = 0), from
+* the preset of -0.115 V. Warm-up clocks and the last neutral one take I1 at 0.18 V with q = 1, a
+* step of zero, and the first neutral one integrates the preset from I1 at -0.05 V with q = 1.
 vi1 i1_level 0 pwl(0 0.18
 + {shift + start - period / 8 + 10n} 0.18
 + {shift + start - period / 8 + 11n} -0.05
