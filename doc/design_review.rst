@@ -153,7 +153,8 @@ so they had no fresh review of the plan.
      - The first ``step`` figure for case 15 was read 20 to 80 clocks after the ramp, where the
        start-up residue of the summing common mode still shows, so it is not an equilibrium value.
      - low
-     - The figure is read over the last 20 of the 60 clocks after the step.
+     - The figure is read over the last 20 of the 50 clocks after the step. It was 60 clocks until
+       the run-cost work, and the shorter run moved the figure by 0.45% at most (run-cost note).
      - ``stage2_summing_common_mode``. In this landing. Runs after the specification's 10 us ramp
        and at ff, 1.08 V and 125 C were not made.
    * - 18
