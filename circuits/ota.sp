@@ -21,7 +21,7 @@ xmpd pcascode pcascode vdd vdd sg13_lv_pmos w=0.4u l=1u as=0.136p ad=0.136p ps=1
 * output common mode.
 xmri replica_input_source bias vdd vdd sg13_lv_pmos w=2.05u l=0.5u as=0.697p ad=0.697p ps=4.78u pd=4.78u ; half the tail over 22, the sink finger count
 xmric replica_fold pcascode replica_input_source vdd sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmrfs replica_gate_source bias vdd vdd sg13_lv_pmos w=3.2u l=2u as=1.088p ad=1.088p ps=7.08u pd=7.08u ; fixed source over 22
+xmrfs replica_gate_source bias vdd vdd sg13_lv_pmos w=3.3u l=2u as=1.122p ad=1.122p ps=7.28u pd=7.28u ; fixed source over 22, trimmed from 3.64 um to centre the output common mode between ff at -40 C and 125 C
 xmrs replica_gate_source replica_gate vdd vdd sg13_lv_pmos w=3.64u l=1u as=1.2376p ad=1.2376p ps=7.96u pd=7.96u ; controlled source over 22
 xmrsc replica_gate pcascode replica_gate_source vdd sg13_lv_pmos w=7.28u l=1u as=2.4752p ad=2.4752p ps=15.24u pd=15.24u ; cascode over 22
 xmrn replica_gate ncascode_top replica_fold vss sg13_lv_nmos w=3.05u l=1u as=1.037p ad=1.037p ps=6.78u pd=6.78u ; at the density of xmnbc, so the replica drain follows nbias_mid over the corners

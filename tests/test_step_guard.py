@@ -56,6 +56,24 @@ def test_the_supply_ramp_is_capped(tmp_path):
     assert np.diff(before).max() == pytest.approx(2e-9, rel=1e-3)
 
 
+def longest_between(time, start, stop):
+    inside = (time[:-1] >= start) & (time[:-1] < stop)
+    return np.diff(time)[inside].max()
+
+
+def test_the_first_strobe_after_the_ramp_is_capped(tmp_path):
+    time = steps(tmp_path, "start_window=10n start_fine_step=0.01n")
+    assert longest_between(time, DELAY, DELAY + 10e-9 - 0.011e-9) == pytest.approx(0.01e-9, rel=1e-3)
+    assert longest_between(time, DELAY + 10e-9, DELAY + 12e-9) > 0.02e-9
+    assert longest_between(time, DELAY + PERIOD + 2.5e-9, DELAY + 1.5 * PERIOD - 1e-9) > 5e-9
+
+
+def test_no_start_window_by_default(tmp_path):
+    time = steps(tmp_path)
+    assert longest_between(time, DELAY, DELAY + 1.99e-9) == pytest.approx(0.05e-9, rel=1e-3)
+    assert longest_between(time, DELAY + 2.5e-9, DELAY + PERIOD / 2 - 1e-9) > 5e-9
+
+
 def test_no_step_passes_an_edge_by_more_than_the_fine_step(tmp_path):
     time = steps(tmp_path)
     edges = DELAY + np.arange(0, 2 * 9) * PERIOD / 2

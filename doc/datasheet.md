@@ -60,7 +60,7 @@ The gap between the phases is 2.3 to 3.7 ns, and each delayed phase ends 1.2 to 
 | Cell | Content | Current |
 |---|---|---|
 | `cgm_bias` | beta-multiplier with its rppd resistor in the source of a 4:1 pMOS pair, cascoded mirrors, a start-up device that conducts only while the core carries no current, outputs of 7.5 uA for OTA1 and 2.5 uA for OTA2 | 7.7 uA at its OTA1 output (`startup` bench) |
-| `ota` | pMOS-input folded cascode whose nMOS cascodes are gain-boosted, switched-capacitor CMFB referred to a replica of one output branch, CMFB-controlled pMOS sources of L = 1 um for low flicker noise | tail of 90 uA in OTA1 and 30 uA in OTA2, by design |
+| `ota` | pMOS-input folded cascode whose nMOS cascodes are gain-boosted, nMOS sinks of 1.1 times the tail so that a fully steered pair leaves both cascodes on, pMOS sources split into a fixed part on the bias and a CMFB-controlled part, switched-capacitor CMFB referred to a replica of one output branch, booster devices sized for low flicker noise | tail of 90 uA in OTA1 and 30 uA in OTA2, sinks of 97 uA and 32 uA, by ratio |
 | `comparator` | StrongARM with nMOS inputs of L = 0.5 um, two buffer inverters and a NAND SR latch | 0.63 uA (`comparator` bench) |
 | `clock_gen` | cross-coupled NAND generator with release senses on the delayed phases, poly RC delays, drivers for 0.5 pF | 13.1 uA (`clock_gen` bench, estimated loads) |
 | `dac_drive` | NAND gates of the bit and φ2d that steer the reference switches of both integrators | 2.0 uA (`comparator` bench) |
@@ -205,7 +205,7 @@ In-band noise at the peak, dBFS against a full-scale sine, `model` bench of the 
 | input-referred noise added each clock (uV rms) | 229 | 278 | 354 |
 | flicker corner of the first integrator (kHz) | 243 | 275 | 364 |
 
-The first integrator's flicker noise is the largest term at typical and fast_hot. Its largest parts in the fast_hot run before the sources were lengthened were the CMFB-controlled pMOS sources (32%), the input pair (27%), the boosters' mirrors and follower sources (21%) and the nMOS sinks (6%) (note on the SNDR at fast_hot).
+The first integrator's flicker noise is the largest term at fast_hot. In the OTA's second cut the input pair gives 52% of it there, the nMOS sinks 13%, the CMFB-controlled pMOS sources 13% and the boosters' devices 19%, where on the first cut the boosters' small devices gave 54% (note on the SNDR margin at fast_hot).
 
 The 84 dB stretch would need the whole in-band noise at -86.5 dBFS at fast_hot, 5.3 dB below the present total. The flicker term alone is 2.1 dB above that, and the quantization noise and distortion of the second-order single-bit loop alone are 1.9 dB above it. Reaching it would take both:
 
@@ -222,7 +222,7 @@ The 84 dB stretch would need the whole in-band noise at -86.5 dBFS at fast_hot, 
 
 ## Layout
 
-The first OTA with its CMFB is drawn by `layout/ota.py` with the kit's PCells and takes 96.8 um by 202.4 um (19,598 um²). The input pair is one row of 18 fingers in ABBA order, the sinks and nMOS cascodes are folded into two rows with the sides exchanged, the pMOS sources, cascodes and tail are interdigitated, every array has dummies at its ends, and the CMFB capacitors, switches and boosters are mirrored between the outputs. Every row has a substrate or well tie strip. The CMFB summing nets are shielded by vss straps, because unequal coupling to the reference plates moved the output common mode by 20 mV in the first extraction (note on the drawn OTA's common mode).
+The first OTA with its CMFB is drawn by `layout/ota.py` with the kit's PCells and takes 108.8 um by 239.1 um (26,014 um²) in its second cut. The input pair is one row of 18 fingers in ABBA order, the sinks and nMOS cascodes are folded into two rows with the sides exchanged, the pMOS sources, cascodes and tail are interdigitated, every array has dummies at its ends, and the CMFB capacitors, switches and boosters are mirrored between the outputs. Every row has a substrate or well tie strip. The CMFB summing nets are shielded by vss straps, because unequal coupling to the reference plates moved the output common mode by 20 mV in the first extraction (note on the drawn OTA's common mode).
 
 ![OTA layout](ota_layout.png)
 

@@ -61,5 +61,8 @@ extracted OTA of the second cut:
 The doublet costs little of the settling figure. The first integrator settles to 0.0084% at
 slow_cold and its charge is linear to 0.02% (`int1_settle`), because the doublet's slow part is
 about the output change over β·A0 with the booster frozen, a few tenths of a percent that decay
-within the phase. Its effect on the loop's linearity is left to the clock-by-clock reading of the
-transistor loop.
+within the phase. OTA2's booster is slower still, and the second integrator's settling bench sees
+its doublet: 0.12%, 0.19% and 0.044% at typical, slow_cold and fast_hot, the larger on the small
+steps (`int2_settle`, extracted OTA), against 0.007% to 0.013% with the first cut's smaller booster
+devices and the project row's 1%. Its effect on the loop's linearity is left to the clock-by-clock
+reading of the transistor loop.

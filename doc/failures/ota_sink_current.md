@@ -23,7 +23,14 @@ nonlinear in the step.
   source of 128 um by 1 um (7.5 mV).
 - The pMOS cascodes `xmcpp` and `xmcpn` are 160 um by 1 um for the larger source current and more
   output resistance.
-- The CMFB replica is one twenty-second of a branch, with its own fixed and controlled sources.
+- The CMFB replica is one twenty-second of a branch, with its own fixed and controlled sources. Its
+  fixed source `xmrfs` is one narrow finger against the main source's 10 um fingers, and at its
+  ratio of 3.64 um the output common mode sat 10 mV low. At 3.3 um the common mode is centred: it
+  runs from 10 mV lower at ff, 1.32 V and -40 C to 8 mV higher at ff, 1.32 V and 125 C, and
+  `ota_loop` reads 0.4905 and 0.5077 V there in the worst OTA and phase, within its 10 mV check
+  with 0.5 mV to spare at -40 C (`signoff sim signoff/chudsm.toml ota_loop --corner
+  typical,slow_cold,fast_hot --samples 0`, extracted OTA). 3.2 um put fast_hot over the check and
+  3.4 um the cold corner.
 
 The two OTAs draw about 50 uA more at typical (schematic operating point of the bias and both OTAs,
 305.6 uA before and 356.8 uA after).
