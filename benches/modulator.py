@@ -38,12 +38,13 @@ class Settings:
     options: str
     print_step: float = 10e-9
     # caps of the step guard in s (benches/step_guard.va)
-    # The first strobe after the ramp finds I2 at zero with nominal devices, so the comparator is
-    # balanced and regenerates from mid-rail faster than the fine step can follow: an iterate reached
-    # 9.5 V at typical. The guard takes 10 ps steps for the first 10 ns after the ramp.
+    # The first strobes after the ramp find I2 near zero while the bias and the common modes still
+    # settle, so the comparator is balanced and regenerates from mid-rail faster than the fine step
+    # can follow: iterates reached 9.5 V at typical and 3.8 V at slow_cold. The guard takes 10 ps
+    # steps for 8 ns after each rising edge of the first three clocks.
     guard: dict = field(default_factory=lambda: {
-        "start_step": 2e-9, "start_window": 10e-9, "start_fine_step": 0.01e-9, "fine_window": 2e-9,
-        "fine_step": 0.05e-9, "step": 0.1e-9})
+        "start_step": 2e-9, "start_window": 8e-9, "start_clocks": 3, "start_fine_step": 0.01e-9,
+        "fine_window": 2e-9, "fine_step": 0.05e-9, "step": 0.1e-9})
 
 
 # reltol sets Newton's convergence tolerance, and reltol times trtol the truncation-error tolerance.

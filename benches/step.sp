@@ -56,13 +56,15 @@ nguard clk vdd clk bit xdut.xclock.clk_b xdut.xclock.phi1_off xdut.xclock.phi2_o
 + xdut.phi1d xdut.phi1db xdut.phi2 xdut.phi2b xdut.phi2d xdut.phi2db xdut.bit_b xdut.positive_vrefp_b
 + xdut.positive_vrefn xdut.negative_vrefp_b xdut.negative_vrefn 0 0 0 0 0 0
 + xdut.xclock.phase1_rc_b xdut.xclock.phase2_rc_b 0 0 step_guard_model
-.model step_guard_model step_guard period={period} delay={ramp} start_step=2n fine_window=2n fine_step=0.05n
+.model step_guard_model step_guard period={period} delay={ramp} start_step=2n start_window=8n start_clocks=3
++ start_fine_step=0.01n fine_window=2n fine_step=0.05n
 + step=0.1n
 .options method=trap reltol=1e-4 trtol=70 abstol=1e-12 klu rshunt=1e12
 
-* The run starts with the supply at 0 V, where the operating point can come from ngspice's
-* transient fallback. The figures are read from the input step on, 20 clocks after the ramp.
-.tran {period / 100} {finish}
+* The run starts from every node at zero, as the supply does, with no operating point, as the
+* modulator deck does. With the OTA's second cut the operating point at zero supply failed at
+* slow_cold, fallback included. The figures are read from the input step on, 20 clocks after the ramp.
+.tran {period / 100} {finish} uic
 .save v(xdut.i1p) v(xdut.i1n) v(xdut.i2p) v(xdut.i2n) v(bit)
 + v(xdut.xintegrator2.ota_inp) v(xdut.xintegrator2.ota_inn)
 

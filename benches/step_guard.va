@@ -17,8 +17,9 @@ module step_guard(clk, vdd, logic, slow);
     parameter real delay = 1e-6 from [0:inf);
     // supply ramp before the first edge
     parameter real start_step = 2e-9 from (0:inf);
-    // the first strobe after the ramp
+    // the first strobes after the ramp: this long after each rising edge of the first clocks
     parameter real start_window = 0 from [0:inf);
+    parameter real start_clocks = 1 from [0:inf);
     parameter real start_fine_step = 0.01e-9 from (0:inf);
     // after both edges, and while a logic node is between the rails
     parameter real fine_window = 2e-9 from [0:inf);
@@ -43,7 +44,7 @@ module step_guard(clk, vdd, logic, slow);
             bound = next_edge + fine_step;
             if (rising < fine_window || falling < fine_window)
                 bound = min(bound, fine_step);
-            if ($abstime < delay + start_window)
+            if ($abstime < delay + start_clocks * period && rising < start_window)
                 bound = min(bound, start_fine_step);
         end
         // switching gates, once the supply is up

@@ -61,11 +61,15 @@ def longest_between(time, start, stop):
     return np.diff(time)[inside].max()
 
 
-def test_the_first_strobe_after_the_ramp_is_capped(tmp_path):
-    time = steps(tmp_path, "start_window=10n start_fine_step=0.01n")
-    assert longest_between(time, DELAY, DELAY + 10e-9 - 0.011e-9) == pytest.approx(0.01e-9, rel=1e-3)
-    assert longest_between(time, DELAY + 10e-9, DELAY + 12e-9) > 0.02e-9
-    assert longest_between(time, DELAY + PERIOD + 2.5e-9, DELAY + 1.5 * PERIOD - 1e-9) > 5e-9
+def test_the_first_strobes_after_the_ramp_are_capped(tmp_path):
+    time = steps(tmp_path, "start_window=10n start_clocks=2 start_fine_step=0.01n")
+    for clock in (0, 1):
+        edge = DELAY + clock * PERIOD
+        assert longest_between(time, edge, edge + 10e-9 - 0.011e-9) == pytest.approx(0.01e-9, rel=1e-3)
+        assert longest_between(time, edge + 10e-9, edge + 12e-9) > 0.02e-9
+    third = DELAY + 2 * PERIOD
+    assert longest_between(time, third, third + 1.99e-9) == pytest.approx(0.05e-9, rel=1e-3)
+    assert longest_between(time, third + 2.5e-9, third + 10e-9) > 0.1e-9
 
 
 def test_no_start_window_by_default(tmp_path):

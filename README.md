@@ -7,7 +7,8 @@ VREFN 0.2 V). It is meant as IP for an industrial sensor-interface chip, working
 on 1.08 to 1.32 V. Both integrators use a pMOS-input folded-cascode OTA biased by a self-biased
 constant-gm reference with start-up, so that the input-pair gm, and with it the settling, stays
 steady over temperature and supply. The OTA's nMOS cascodes are gain-boosted, so that it keeps its
-gain with its outputs at the swing at 125 C.
+gain with its outputs at the swing at 125 C, and its sinks carry 1.1 times the tail, so that a fully
+steered input pair leaves both cascodes on.
 
 Every block is transistors in hand-written SPICE on the kit's devices. The first OTA with its CMFB
 is drawn by a klayout.db script, and every bench simulates its extracted netlist. A Python model of

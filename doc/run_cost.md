@@ -118,24 +118,24 @@ The caps follow the switching, which lasts longer at slow_cold. PSP evaluations 
 the time (`perf record` of a 24-clock run at typical), so the time of a run follows its points and
 Newton iterations, about 2.9 iterations a point over 262 kit devices.
 
-A dry run of `signoff run -j 5 signoff/chudsm.toml` on commit 3bebc74 (the step bench and the floor
-bench not yet changed), next to two long sine runs and three floor runs on the same 8 cores, ended
-SIGNOFF OPEN with only the listed fault miss open and took 43.5 minutes. Its benches and faults
-added up to 201 core-minutes (`doc/bench_time.py`): the 18 modulator runs 140, `int1_settle` 15.7,
-`step` 15.5, the model bench 15.1 and its Cd2 fault 3.8, `ota_loop` 4.9, and the rest under 3 each.
-The machine ran nine or ten simulations at a time, and a point of the modulator deck took 4.3 to
-5.9 ms in place of about 3 ms with a few.
+The CI run of commit 1df37f5 (`.ci/run` on a fresh clone with an empty HOME, 8 cores with nothing
+else running, extracted OTA and the other blocks as schematics in every bench) ended with status 0
+in 30 min 8 s, SIGNOFF OPEN for `chudsm` with only the listed fault miss open and SIGNOFF PASS for
+`ota`. Its benches and faults added up to 186.0 core-minutes (`doc/bench_time.py`):
 
-The CI run of commit e777152 (`.ci/run` on a fresh clone with an empty HOME, 8 cores, extracted OTA
-and the other blocks as schematics in every bench) ended
-SIGNOFF OPEN for `chudsm`, with only the listed fault miss open, and SIGNOFF PASS for `ota`, exit
-0, in 2330 s (38.8 minutes). The machine was not free: two other simulations ran through the whole
-of it and three more through most of it, so each of the 8 cores carried about one and a half runs.
-Its benches and faults added up to 270 core-minutes: the 18 modulator runs 210 (342 to 433 points a
-clock, 368 to 560 s each), `int1_settle` 20.3, the model bench 13.7 and its Cd2 fault 3.6, `step`
-8.5, `ota_loop` 7.0, and the rest under 3 each. Both are over the aims of 30 minutes and 150
-core-minutes, and stand in the open items. We have no run of the whole sign-off on a free machine
-yet.
+| Bench | Core-minutes |
+|---|---|
+| `modulator`, 18 runs of about 7.3 minutes, eight at a time | 131.7 |
+| `model`, three corners | 14.9 |
+| `int1_settle` | 14.0 |
+| `step` | 8.0 |
+| planted Cd2 fault, the `model` bench at typical | 5.4 |
+| `ota_loop` | 4.3 |
+| each of the others | under 3 |
+
+Both are over the aims of 30 minutes and 150 core-minutes, and stand in the open items. The earlier
+runs of this section (a dry run of commit 3bebc74 and the CI run of commit e777152) shared the
+machine with other simulations, and their times are not comparable.
 
 A point of the modulator deck costs more than before. A 24-clock run at typical (`make timing`, extracted OTA)
 on commit e777152 with one or two other simulations took 404 points a clock (with the supply ramp)

@@ -122,16 +122,19 @@ windows. Points per clock and run times are in the run-cost note. In the sign-of
 `newton_iterate_peak` and `newton_iterate_peak_mismatch` hold the largest iterate of every
 `modulator` run, nominal and under mismatch, to 3 V.
 
-## The first strobe after the ramp
+## The first strobes after the ramp
 
 With the OTA's second cut, the `modulator` run at typical (nominal devices) put one Newton iterate
 at 9.5 V, 13 iterations beyond 3 V, in the comparator's set buffer 3.4 ns after the first clock
-edge. The run finished with the same density. With nominal devices both integrators are at rest at
-the first strobe, so I2 is zero, the comparator is balanced, and it regenerates from mid-rail
-within about 0.2 ns, faster than the 0.05 ns fine step can follow. Later strobes start from an
-unbalanced I2 and a precharged latch, and resolve from the rails. The first cut's run had passed
-the same point by chance.
+edge, and the CI run of commit e8e29c7 put one at 3.8 V at slow_cold (mismatch sample 4) 4.4 ns
+after the second edge. Both runs finished with the right density. In the first clocks after the
+ramp I2 is still near zero while the bias and the common modes settle, so the comparator is
+balanced and regenerates from mid-rail within about 0.2 ns, faster than the 0.05 ns fine step can
+follow. Later strobes start from an unbalanced I2. The first cut's runs passed these points by
+chance. Watching the StrongARM's drain nodes as well did not help, because the runaway comes within
+the fine steps.
 
-The guard now takes 10 ps steps for the first 10 ns after the ramp, about 1,000 points in a run.
-A 24-clock run at typical (`make timing`) then peaked at 1.94 V, from 439 points a clock in place of
-403. Over the 240 clocks of a `modulator` run this adds about 1% of its points.
+The guard now takes 10 ps steps for 8 ns after each rising edge of the first three clocks, about
+2,400 points in a run. 24-clock runs (`modulator_timing`, nominal and five mismatch samples at
+typical, slow_cold and fast_hot) then peaked at 1.37, 2.00 and 2.26 V. Over the 240 clocks of a
+`modulator` run the window adds about 3% of its points.
