@@ -37,7 +37,7 @@ in the datasheet (`doc/datasheet.md`), and the plan's review in `doc/design_revi
 ## Results
 
 Each figure below is the worst over the three corners (typical, slow_cold at ss, 1.08 V and
--40 C, fast_hot at ff, 1.32 V and 125 C), from the CI run of commit e777152 (`.ci/run` on a fresh
+-40 C, fast_hot at ff, 1.32 V and 125 C), from the CI run of commit 76c658c (`.ci/run` on a fresh
 clone). In `signoff/chudsm.toml` the first OTA is its extracted layout (capacitance only, parallel
 fingers merged) in every bench, for OTA1 and OTA2 alike, and the other blocks are schematics with
 estimated wire loads. The datasheet has the figures at each corner.
@@ -46,47 +46,58 @@ estimated wire loads. The datasheet has the figures at each corner.
 |---|---|---|---|
 | density_typical | 0.605 to 0.645 | 0.625 | `modulator` |
 | density | 0.605 to 0.645 | 0.625 | `modulator` |
-| density_mismatch (5 samples at each corner) | 0.605 to 0.645 | 0.62 to 0.63 | `modulator` |
-| supply_current at typical | ≤ 400 uA | 315 uA | `modulator` |
-| ota_gain | ≥ 50 dB | 64.3 dB | `ota_ac` |
+| density_mismatch (5 samples at each corner) | 0.605 to 0.645 | 0.62 to 0.625 | `modulator` |
+| supply_current at typical | ≤ 400 uA | 366 uA | `modulator` |
+| ota_gain | ≥ 50 dB | 68.1 dB | `ota_ac` |
 | int1_settling | ≤ 0.1% | 0.008% | `int1_settle` |
-| ota_loop_pm (both OTAs, both phases) | ≥ 60 deg | 65.5 deg | `ota_loop` |
-| cmfb_loop_pm (both OTAs, both phases) | ≥ 45 deg | 74.8 deg | `ota_loop` |
-| gm_drift | ≤ 15% | 4.3% | `gm_drift` |
+| ota_loop_pm (both OTAs, both phases) | ≥ 60 deg | 65.7 deg | `ota_loop` |
+| cmfb_loop_pm (both OTAs, both phases) | ≥ 45 deg | 73.1 deg | `ota_loop` |
+| gm_drift | ≤ 15% | 5.0% | `gm_drift` |
 | bias_startup | ≤ 1% | 0.0002% | `startup` |
 | comparator_resolve | ≤ 20 ns | 1.13 ns | `comparator` |
-| model_agreement | ≤ 10% | 0.34% at fast_hot | `modulator` |
-| sndr (model) | ≥ 78 dB | 78.7 dB at fast_hot (80.4 dB typical, 81.6 dB slow_cold) | `model` |
-| sndr_stretch (model) | ≥ 84 dB, stretch | 78.7 dB, missed at every corner | `model` |
+| model_agreement | ≤ 10% | 0.30% at fast_hot | `modulator` |
+| sndr (model, seeds 1 to 8) | ≥ 78 dB | 78.8 dB at fast_hot (80.4 dB typical, 81.5 dB slow_cold) | `model` |
+| sndr_stretch (model) | ≥ 84 dB, stretch | 78.8 dB, missed at every corner | `model` |
 
 The peak SNDR comes from the loop model with its parameters simulated at each corner (datasheet,
-sections Model and Noise budget). A 4096-clock sine run of the transistor modulator at typical, on
-a deck whose error in I1 is under 1 uV a clock, fits its third harmonic at -89.3 dBc at -6 dBFS and
-gives an SNDR estimate of 86.0 dB, against -89.9 dBc and 85.2 dB for the model without noise on the
-same record (note on the sine run). A longer transistor record, a run at fast_hot and two OTA faults
-found in review stand in `signoff/pending` with the missed stretch.
+sections Model and Noise budget). At each amplitude the model averages the tone's and the in-band
+noise power over seeds 1 to 8, and each run also prints the peak over seeds 9 to 16: 78.79, 80.39
+and 81.32 dB at fast_hot, typical and slow_cold in the same run, within 0.17 dB of the first (note
+on the model's seeds). A 4096-clock sine run of the first cut of the transistor modulator at
+typical, on a deck whose error in I1 is under 1 uV a clock, fits its third harmonic at -89.3 dBc at
+-6 dBFS and gives an SNDR estimate of 86.0 dB, against -89.9 dBc and 85.2 dB for the model without
+noise on the same record (note on the sine run). A sine run of the OTA's second cut, a longer
+record and a run at fast_hot stand in `signoff/pending`, with the missed stretch, the project's
+80 dB margin at fast_hot and the boosters' bandwidth.
 
 The drawn OTA alone (`signoff/ota.toml`, its extracted netlist with the bias pin fed at 7.5 uA) has
-zero DRC errors in the kit's deck, matches its schematic in LVS, and gives 60.0 dB of DC gain at
-fast_hot (72.2 dB at typical and at slow_cold). It is 96.8 um by 202.4 um (19,598 um²).
+zero DRC errors in the kit's deck, matches its schematic in LVS, and gives 64.3 dB of DC gain at
+fast_hot (73.5 dB at typical and 73.9 dB at slow_cold). It is 108.8 um by 239.1 um (25,999 um²).
 
 The project's own rows, which the specification does not lock:
 
 | Row | Limit | Worst | Bench |
 |---|---|---|---|
-| ota_gain_swing (outputs at 0.14 V a side) | ≥ 50 dB | 56.3 dB | `ota_ac` |
+| ota_gain_swing (outputs at 0.14 V a side) | ≥ 50 dB | 59.1 dB | `ota_ac` |
+| ota_output_common_mode (CMFB held, distance from 0.5 V) | ≤ 10 mV | 6.5 mV | `ota_ac` |
+| booster_bandwidth (booster crossing over the closed-loop bandwidth, phase 2) | ≥ 1 | 0.10, missed at every corner | `ota_loop` |
+| booster_loop_pm | ≥ 45 deg | 70.8 deg | `ota_loop` |
 | startup_injection | ≤ 1% | 0.0004% | `startup` |
 | clock_clear_gap | ≥ 0.3 ns | 0.60 ns | `clock_gen` |
 | clock_edges | ≤ 1.5 ns | 1.20 ns | `clock_gen` |
-| int1_charge_linearity | ≤ 0.1% | 0.023% | `int1_settle` |
-| newton_iterate_peak (every modulator run, nominal and 5 samples at each corner) | ≤ 3 V | 2.35 V | `modulator` |
+| int1_charge_linearity | ≤ 0.1% | 0.019% | `int1_settle` |
+| int1_fold_high, int1_fold_low (fold nodes through the steps) | ≤ 0.34 V, ≥ 0.06 V | 0.312 V, 0.099 V | `int1_settle` |
+| int1_booster_low (booster outputs through the steps) | ≥ 0.45 V | 0.493 V | `int1_settle` |
+| int2_settling | ≤ 1% | 0.19% | `int2_settle` |
+| newton_iterate_peak (every modulator run, nominal and 5 samples at each corner) | ≤ 3 V | 2.34 V | `modulator` |
 | sndr_typical (model, target of the Cd2 fault) | ≥ 78 dB | 80.4 dB | `model` |
-| stage2_summing_common_mode | ≤ 0.05 V | 0.013 V | `step` |
-| int1_settle_null (typical) | ≤ 0.01% | 0% | `int1_settle_null` |
-| int1_charge_linearity_slow_cold_high (ss, 1.32 V, -40 C) | ≤ 0.1% | 0.025% | `int1_settle` |
-| int1_settling_fast_hot_low (ff, 1.08 V, 125 C) | ≤ 0.1% | 0.0004% | `int1_settle` |
-| ota_loop_pm_fast_cold_high (ff, 1.32 V, -40 C) | ≥ 60 deg | 64.3 deg | `ota_loop` |
-| cmfb_loop_pm_fast_cold_high (ff, 1.32 V, -40 C) | ≥ 45 deg | 75.4 deg | `ota_loop` |
+| sndr_margin (model) | ≥ 80 dB | 78.8 dB at fast_hot, missed there | `model` |
+| stage2_summing_common_mode | ≤ 0.05 V | 0.0092 V | `step` |
+| int1_settle_null (typical) | ≤ 0.01% | 0.00001% | `int1_settle_null` |
+| int1_charge_linearity_slow_cold_high (ss, 1.32 V, -40 C) | ≤ 0.1% | 0.039% | `int1_settle` |
+| int1_settling_fast_hot_low (ff, 1.08 V, 125 C) | ≤ 0.1% | 0.013% | `int1_settle` |
+| ota_loop_pm_fast_cold_high (ff, 1.32 V, -40 C) | ≥ 60 deg | 64.0 deg | `ota_loop` |
+| cmfb_loop_pm_fast_cold_high (ff, 1.32 V, -40 C) | ≥ 45 deg | 74.1 deg | `ota_loop` |
 | layout rules of our own script (LU.b, wide-line spaces, port labels) | 0 | 0 | `layout_rules` (OTA layout) |
 
 The last four rows before the layout rules keep cases of the crossing run (`make crossings`, note
@@ -141,10 +152,11 @@ CI (`.ci/run`) installs what is missing, builds the Python environment, the step
 Newton watch, draws and extracts the OTA, runs `make test`, prints `signoff/pending`, runs `signoff
 run` on each configuration in `signoff/` and prints the summed time of the benches. It passes on
 SIGNOFF PASS or SIGNOFF OPEN, and the verdict stays SIGNOFF OPEN while `signoff/pending` has rows.
-The run of commit e777152 on a fresh clone with an empty HOME took 38.8 minutes on 8 cores that
-also carried other simulations, with 270 core-minutes of benches, ending SIGNOFF OPEN for `chudsm`
-and SIGNOFF PASS for `ota`. Both are over the aims of 30 minutes and 150 core-minutes and stand in
-the open items (the run-cost note has the measurement).
+The run of commit 76c658c on a fresh clone with an empty HOME, with nothing else running on the 8
+cores, took 28.3 minutes, with 181.6 core-minutes of benches and planted faults, ending SIGNOFF
+OPEN for `chudsm` and SIGNOFF PASS for `ota`. The time is inside the aim of 30 minutes, and the
+bench time is over the aim of 150 core-minutes and stands in the open items (the run-cost note has
+the measurement).
 
 ## Layout of the repository
 

@@ -91,7 +91,7 @@ The bench sweeps a coherent sine (37 cycles in 2^16 clocks, 2.89 kHz) at twelve 
 
 All 288 records (12 amplitudes, 16 seeds and 8 seeds without noise) run as one batch, whose clock loop steps numpy arrays over every record with the equations of the single-record loop. A test holds the batch to the single-record loop bit for bit. `sweep.csv` in the bench's folder has the SNDR at each amplitude over seeds 1 to 8, over seeds 9 to 16 and without noise.
 
-The figures in the results tables below are from the CI run of commit 75fe7c6, whose bench took seed 1 alone. The seed-averaged figures of `make model` on the present circuits are in the note on the model's seeds.
+The figures in the results tables below are from the CI run of commit 76c658c, on the OTA's second cut. The spread of one seed against the average is in the note on the model's seeds.
 
 ![SNDR against input amplitude](sndr_amplitude.png)
 
@@ -101,21 +101,23 @@ The plot is from the run of `make model` on commit 8570a4e (model, extracted OTA
 
 ### Peak SNDR
 
-From the `model` bench in the CI run of commit 75fe7c6, with the block simulations on the extracted OTA.
+From the `model` bench in the CI run of commit 76c658c, with the block simulations on the extracted OTA.
 
 | Figure | Limit | slow_cold | typical | fast_hot |
 |---|---|---|---|---|
-| peak SNDR in 20 kHz (dB) | ≥ 78 | 81.6 | 80.4 | 78.7 |
-| amplitude of the peak (dBFS) | | -2.5 | -2.5 | -2.5 |
-| peak I1 and I2 at the peak (V, differential) | | 0.28, 0.28 | 0.28, 0.28 | 0.28, 0.28 |
-| stretch, peak SNDR (dB) | ≥ 84, printed only | 81.6 | 80.4 | 78.7 |
-| OTA1 and OTA2 DC gain in the model (dB) | | 73.3, 76.2 | 72.1, 73.3 | 64.3, 56.3 |
-| OTA1 clip level (V, differential) | | 0.82 | 0.76 | 0.65 |
-| first-integrator slew rate (V/us) and time constant (ns) | | 26.6, 9.2 | 42.4, 8.2 | 73.8, 7.1 |
-| comparator offset, largest of 8 and sigma (mV) | | 4.0, 2.0 | 4.8, 2.4 | -6.5, 4.0 |
-| comparator hysteresis, bound (mV) | | 0.012 | 0.012 | 0.016 |
+| peak SNDR in 20 kHz, seeds 1 to 8 (dB) | ≥ 78 | 81.48 | 80.36 | 78.80 |
+| the same over seeds 9 to 16 (dB) |  | 81.32 | 80.39 | 78.79 |
+| amplitude of the peak (dBFS) |  | -3.0 | -3.0 | -2.5 |
+| peak I1 and I2 at the peak (V, differential) |  | 0.29, 0.29 | 0.29, 0.28 | 0.29, 0.31 |
+| stretch, peak SNDR (dB) | ≥ 84, printed only | 81.48 | 80.36 | 78.80 |
+| project margin, peak SNDR (dB) | ≥ 80 | 81.48 | 80.36 | 78.80 |
+| OTA1 and OTA2 DC gain in the model (dB) |  | 74.8, 77.4 | 73.4, 74.2 | 68.1, 56.8 |
+| OTA1 clip level (V, differential) |  | 0.82 | 0.75 | 0.64 |
+| first-integrator slew rate (V/us) and time constant (ns) |  | 27.4, 11.2 | 42.7, 9.6 | 69.4, 9.5 |
+| comparator offset, largest of 8 and sigma (mV) |  | 4.0, 2.0 | 4.8, 2.4 | -6.5, 4.0 |
+| comparator hysteresis, bound (mV) |  | 0.012 | 0.012 | 0.016 |
 
-The stretch of 84 dB is missed at every corner (noise budget below). The comparator's hysteresis is below the simulator's repeatability, so the figure is the bound of the search and not a measurement.
+The stretch of 84 dB is missed at every corner, and the project's margin of 80 dB at fast_hot (noise budget below, note on the SNDR margin at fast_hot). The comparator's hysteresis is below the simulator's repeatability, so the figure is the bound of the search and not a measurement.
 
 ### Figure of merit
 
@@ -123,48 +125,55 @@ FOM = SNDR + 10·log10(bandwidth / power), with the model's peak SNDR and the mo
 
 | Figure | slow_cold | typical | fast_hot |
 |---|---|---|---|
-| supply current (uA) | 218 | 315 | 521 |
-| power (uW) | 236 | 378 | 687 |
-| FOM (dB) | 160.9 | 157.6 | 153.3 |
+| supply current (uA) | 255 | 366 | 602 |
+| power (uW) | 275 | 440 | 795 |
+| FOM (dB) | 160.1 | 156.9 | 152.8 |
 
 ### Transistors
 
-Every figure is from the CI run of commit 75fe7c6, with the first OTA extracted and the other blocks as schematics. slow_cold is ss, 1.08 V and -40 C, and fast_hot is ff, 1.32 V and 125 C.
+Every figure is from the CI run of commit 76c658c, with the first OTA extracted and the other blocks as schematics. slow_cold is ss, 1.08 V and -40 C, and fast_hot is ff, 1.32 V and 125 C.
 
 | Figure | Bench | Limit | slow_cold | typical | fast_hot |
 |---|---|---|---|---|---|
-| OTA DC gain (dB) | `ota_ac` | ≥ 50 | 73.3 | 72.1 | 64.3 |
-| OTA gain at ±0.14 V a side (dB) | `ota_ac` | ≥ 50 | 72.6 | 71.4 | 56.3 |
-| OTA output common mode with the CMFB held (V) | `ota_ac` | 0.49 to 0.51 | 0.493 | 0.492 | 0.497 |
-| drawn OTA alone, bias pin at 7.5 uA (dB) | `ota_open_loop` | ≥ 50 | 72.2 | 72.2 | 60.3 |
-| first-integrator settling error (%) | `int1_settle` | ≤ 0.1 | 0.0078 | 0.00017 | 0.0013 |
-| first-integrator charge nonlinearity (%) | `int1_settle` | ≤ 0.1 | 0.0081 | 0.013 | 0.023 |
-| settling bench null run (%) | `int1_settle_null` | ≤ 0.01 | | 0.00003 | |
-| differential phase margin, worst OTA and phase (deg) | `ota_loop` | ≥ 60 | 66.7 | 65.8 | 65.5 |
-| common-mode phase margin, worst OTA and phase (deg) | `ota_loop` | ≥ 45 | 75.7 | 74.8 | 76.7 |
-| input-pair gm drift over temperature and supply (%) | `gm_drift` | ≤ 15 | 2.9 | 3.2 | 4.3 |
-| bias error 5 us after 1.08 V (%) | `startup` | ≤ 1 | 0.00004 | 0 | 0.0002 |
+| OTA DC gain (dB) | `ota_ac` | ≥ 50 | 74.8 | 73.4 | 68.1 |
+| OTA gain at ±0.14 V a side (dB) | `ota_ac` | ≥ 50 | 74.1 | 72.4 | 59.1 |
+| OTA output common mode off 0.5 V with the CMFB held (mV) | `ota_ac` | ≤ 10 | 2.8 | 2.8 | 6.5 |
+| drawn OTA alone, bias pin at 7.5 uA (dB) | `ota_open_loop` | ≥ 50 | 73.9 | 73.5 | 64.3 |
+| first-integrator settling error (%) | `int1_settle` | ≤ 0.1 | 0.0083 | 0.0047 | 0.0006 |
+| first-integrator charge nonlinearity (%) | `int1_settle` | ≤ 0.1 | 0.011 | 0.016 | 0.019 |
+| fold node highest and lowest through the steps (V) | `int1_settle` | ≤ 0.34, ≥ 0.06 | 0.229, 0.099 | 0.256, 0.122 | 0.312, 0.152 |
+| booster output lowest through the steps (V) | `int1_settle` | ≥ 0.45 | 0.505 | 0.497 | 0.493 |
+| second-integrator settling error (%) | `int2_settle` | ≤ 1 | 0.185 | 0.121 | 0.044 |
+| settling bench null run (%) | `int1_settle_null` | ≤ 0.01 |  | 0.00001 |  |
+| differential phase margin, worst OTA and phase (deg) | `ota_loop` | ≥ 60 | 66.6 | 65.7 | 65.7 |
+| common-mode phase margin, worst OTA and phase (deg) | `ota_loop` | ≥ 45 | 73.9 | 73.1 | 73.8 |
+| booster crossing over closed-loop bandwidth, worse OTA | `ota_loop` | ≥ 1 | 0.16 | 0.15 | 0.10 |
+| booster loop phase margin, worst (deg) | `ota_loop` | ≥ 45 | 71.1 | 70.8 | 73.0 |
+| input-pair gm drift over temperature and supply (%) | `gm_drift` | ≤ 15 | 2.8 | 3.4 | 5.0 |
+| bias error 5 us after 1.08 V (%) | `startup` | ≤ 1 | 0.00004 | 0.00000 | 0.00024 |
 | start-up current against the core (%) | `startup` | ≤ 1 | 0.0000 | 0.0000 | 0.0004 |
 | comparator resolve time for 1 mV (ns) | `comparator` | ≤ 20 | 1.13 | 0.65 | 0.47 |
 | clock clear gap (ns) | `clock_gen` | ≥ 0.3 | 0.82 | 0.63 | 0.60 |
 | clock edges into 0.5 pF (ns) | `clock_gen` | ≤ 1.5 | 1.20 | 0.82 | 0.77 |
-| second-stage summing common mode off VREFN (V) | `step` | ≤ 0.05 | 0.0095 | 0.013 | 0.012 |
-| peak I1 after a step to 0.7 of full scale (V, differential) | `step` | | 0.26 | 0.23 | 0.25 |
-| peak I2 after a step to 0.7 of full scale (V, differential) | `step` | | 0.21 | 0.13 | 0.20 |
+| second-stage summing common mode off VREFN (V) | `step` | ≤ 0.05 | 0.0059 | 0.0092 | 0.0042 |
+| peak I1 after a step to 0.7 of full scale (V, differential) | `step` |  | 0.22 | 0.23 | 0.23 |
+| peak I2 after a step to 0.7 of full scale (V, differential) | `step` |  | 0.14 | 0.17 | 0.13 |
 
-The same run kept four cases of the crossings as rows: charge nonlinearity 0.025% at ss, 1.32 V and -40 C, settling error 0.0004% at ff, 1.08 V and 125 C, and phase margins of 64.3 deg differential and 75.4 deg common mode at ff, 1.32 V and -40 C. The other crossings are in the note on the crossings.
+The same run kept four cases of the crossings as rows: charge nonlinearity 0.039% at ss, 1.32 V and -40 C, settling error 0.013% at ff, 1.08 V and 125 C, and phase margins of 64.0 deg differential and 74.1 deg common mode at ff, 1.32 V and -40 C. The other crossings are in the note on the crossings.
 
 The whole modulator at 0.25 of full scale (`modulator` bench, 240 clocks, the first 40 discarded):
 
 | Figure | Limit | slow_cold | typical | fast_hot |
 |---|---|---|---|---|
 | bit density, nominal | 0.605 to 0.645 | 0.625 | 0.625 | 0.625 |
-| bit density, 5 mismatch samples | 0.605 to 0.645 | 0.625 | 0.62 to 0.625 | 0.625 to 0.63 |
-| supply current (uA), nominal | ≤ 400 at typical | 218 | 315 | 521 |
-| supply current (uA), 5 mismatch samples | | 201 to 231 | 298 to 329 | 502 to 538 |
-| RMS of I1 at the end of φ1 (mV, differential), nominal | | 75.9 | 77.1 | 75.8 |
+| bit density, 5 mismatch samples | 0.605 to 0.645 | 0.625 | 0.625 | 0.620 to 0.625 |
+| supply current (uA), nominal | ≤ 400 at typical | 255 | 366 | 602 |
+| supply current (uA), 5 mismatch samples |  | 241 to 260 | 352 to 372 | 589 to 610 |
+| RMS of I1 at the end of φ1 (mV, differential), nominal |  | 73.6 | 75.8 | 74.8 |
+| largest Newton iterate (V), nominal and samples | ≤ 3 | 1.44 | 2.07 | 2.34 |
+| points a clock, nominal and samples |  | 439 to 444 | 378 to 381 | 350 to 357 |
 
-These are the 18 runs of the CI run, with the offsets untrimmed. Each starts from every node at zero as the supply ramps, with no operating point (note on the modulator's time-step stops). The specification bounds the supply current at typical only. At fast_hot it is 521 uA, because the constant-gm bias raises every current there to hold the input-pair gm. The DC transfer from -0.7 to +0.7 of full scale is in the note on the DC transfer. The ideal density is 0.625.
+These are the 18 runs of the CI run, with the offsets untrimmed. Each starts from every node at zero as the supply ramps, with no operating point (note on the modulator's time-step stops). The specification bounds the supply current at typical only. At fast_hot it is 602 uA, because the constant-gm bias raises every current there to hold the input-pair gm. The DC transfer from -0.7 to +0.7 of full scale is in the note on the DC transfer. The ideal density is 0.625.
 
 ### Model against transistors
 
@@ -172,14 +181,15 @@ The `modulator` bench replays its own bit stream from clock 40 through the model
 
 | Figure | Limit | slow_cold | typical | fast_hot |
 |---|---|---|---|---|
-| RMS of I1, transistors (mV) | | 75.9 | 77.1 | 75.8 |
-| RMS of I1, model replay (mV) | | 76.0 | 75.9 | 75.6 |
-| I1 RMS error (%) | | 0.12 | 1.49 | 0.32 |
-| I2 change prediction error (%) | | 0.12 | 0.13 | 0.35 |
-| model_agreement, the worse (%) | ≤ 10 | 0.12 | 1.49 | 0.35 |
-| I1 RMS error, 5 mismatch samples (%), not a row | | 5.8 to 14.7 | 3.8 to 15.5 | 3.6 to 14.8 |
+| RMS of I1, transistors (mV) |  | 73.6 | 75.8 | 74.8 |
+| RMS of I1, model replay (mV) |  | 73.7 | 75.7 | 74.9 |
+| I1 RMS error (%) |  | 0.11 | 0.11 | 0.04 |
+| I2 change prediction error (%) |  | 0.04 | 0.06 | 0.30 |
+| model_agreement, the worse (%) | ≤ 10 | 0.11 | 0.11 | 0.30 |
+| I1 RMS error, 5 mismatch samples (%), not a row |  | 3.2 to 16.4 | 4.4 to 13.5 | 6.5 to 13.2 |
+| I2 change prediction error, 5 mismatch samples (%) |  | 0.15 to 1.46 | 0.20 to 1.51 | 0.37 to 1.61 |
 
-The row is judged on the nominal devices. Under mismatch the replay runs open loop on the ideal coefficients, so each sample's untrimmed input-referred offset of a few millivolts adds up over the 200 clocks, and the I1 error reaches 15%. The I2 change prediction, which starts afresh each clock, stays within 1.6% in every sample.
+The row is judged on the nominal devices. Under mismatch the replay runs open loop on the ideal coefficients, so each sample's untrimmed input-referred offset of a few millivolts adds up over the 200 clocks, and the I1 error reaches 16%. The I2 change prediction, which starts afresh each clock, stays within 1.7% in every sample.
 
 ## Noise budget
 
@@ -197,19 +207,20 @@ In-band noise at the peak, dBFS against a full-scale sine, `model` bench of the 
 | Source | slow_cold | typical | fast_hot |
 |---|---|---|---|
 | sampling kT/C, Cs1 | -97.7 | -96.2 | -94.5 |
-| first integrator, wideband, aliased (.noise estimate) | -92.3 | -90.4 | -88.4 |
-| first integrator, in band, OTA flicker and white (.noise estimate) | -88.2 | -86.6 | -84.4 |
-| same, direct integral of the held network (not used) | -88.2 | -86.2 | -75.7 |
-| quantization noise and distortion (the model with its noise sources off) | -86.0 | -86.0 | -84.6 |
-| total, model at the peak | -84.1 | -82.9 | -81.2 |
-| input-referred noise added each clock (uV rms) | 229 | 278 | 354 |
-| flicker corner of the first integrator (kHz) | 243 | 275 | 364 |
+| first integrator, wideband, aliased (.noise estimate) | -91.4 | -89.4 | -87.3 |
+| first integrator, in band, OTA flicker and white (.noise estimate) | -89.2 | -87.7 | -85.8 |
+| same, direct integral of the held network (not used) | -89.3 | -87.4 | -77.1 |
+| quantization noise and distortion (the model with its noise sources off, seeds 1 to 8) | -88.0 | -87.9 | -85.7 |
+| total, model at the peak, seeds 1 to 8 | -84.5 | -83.4 | -81.3 |
+| input-referred noise added each clock (uV rms) | 220 | 266 | 334 |
+| flicker corner of the first integrator (kHz) | 163 | 177 | 201 |
 
 The first integrator's flicker noise is the largest term at fast_hot. In the OTA's second cut the input pair gives 52% of it there, the nMOS sinks 13%, the CMFB-controlled pMOS sources 13% and the boosters' devices 19%, where on the first cut the boosters' small devices gave 54% (note on the SNDR margin at fast_hot).
 
-The 84 dB stretch would need the whole in-band noise at -86.5 dBFS at fast_hot, 5.3 dB below the present total. The flicker term alone is 2.1 dB above that, and the quantization noise and distortion of the second-order single-bit loop alone are 1.9 dB above it. Reaching it would take both:
+The 84 dB stretch would need the whole in-band noise at -86.5 dBFS at fast_hot, 5.2 dB below the present total. The first integrator's in-band term (-85.8 dBFS) and the quantization noise and distortion of the second-order single-bit loop (-85.7 dBFS) are each above that on their own, and the aliased wideband term (-87.3 dBFS) nearly is. Reaching it would take all of these:
 
-- about 8 dB less in-band flicker noise, from chopping the first OTA or from input pair, sources and booster devices of several times their area, which costs phase margin at the fold nodes;
+- most of the in-band flicker noise gone, from a chopped first integrator, since half of it is now the input pair's own;
+- less aliased wideband noise, from a larger Cs1 with more OTA current;
 - a lower quantization floor, from a third-order or multi-bit loop, or a higher oversampling ratio, which are changes of the architecture.
 
 ## Integration notes
@@ -222,7 +233,7 @@ The 84 dB stretch would need the whole in-band noise at -86.5 dBFS at fast_hot, 
 
 ## Layout
 
-The first OTA with its CMFB is drawn by `layout/ota.py` with the kit's PCells and takes 108.8 um by 239.1 um (26,014 um²) in its second cut. The input pair is one row of 18 fingers in ABBA order, the sinks and nMOS cascodes are folded into two rows with the sides exchanged, the pMOS sources, cascodes and tail are interdigitated, every array has dummies at its ends, and the CMFB capacitors, switches and boosters are mirrored between the outputs. Every row has a substrate or well tie strip. The CMFB summing nets are shielded by vss straps, because unequal coupling to the reference plates moved the output common mode by 20 mV in the first extraction (note on the drawn OTA's common mode).
+The first OTA with its CMFB is drawn by `layout/ota.py` with the kit's PCells and takes 108.8 um by 239.1 um (25,999 um² by signoff's count) in its second cut. The input pair is one row of 18 fingers in ABBA order, the sinks and nMOS cascodes are folded into two rows with the sides exchanged, the pMOS sources, cascodes and tail are interdigitated, every array has dummies at its ends, and the CMFB capacitors, switches and boosters are mirrored between the outputs. Every row has a substrate or well tie strip. The CMFB summing nets are shielded by vss straps, because unequal coupling to the reference plates moved the output common mode by 20 mV in the first extraction (note on the drawn OTA's common mode).
 
 ![OTA layout](ota_layout.png)
 

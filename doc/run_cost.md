@@ -212,3 +212,29 @@ In these runs the log of a run was created up to 355 s after its command file wh
 full, while the run itself took its usual time. In the first run of the day, on a quiet machine,
 the two were within a second. `doc/bench_time.py` counts from the command file, so on a busy
 machine its sums include that wait.
+
+## The OTA's second cut
+
+The CI run of commit 76c658c (`.ci/run` on a fresh clone with an empty HOME, 8 cores with nothing
+else running) ended with status 0 in 28 min 17 s, SIGNOFF OPEN for `chudsm` and SIGNOFF PASS for
+`ota`. Its benches and faults added up to 181.6 core-minutes:
+
+| Bench | Core-minutes | Against commit 1df37f5 |
+|---|---|---|
+| `modulator`, 18 runs | 128.0 | 131.7 |
+| `int1_settle` | 14.2 | 14.0 |
+| `model`, three corners | 13.3 | 14.9 |
+| `step` | 7.0 | 8.0 |
+| `ota_loop`, with the booster loops | 4.7 | 4.3 |
+| planted Cd2 fault | 4.2 | 5.4 |
+| planted sink-ratio fault, with its extraction | 2.5 | |
+| `int1_settle_null` | 2.4 | |
+| `int2_settle`, new | 1.2 | |
+| each of the others | under 1 | |
+
+The modulator runs took 350 to 444 points a clock, with the 10 ps steps through the first three
+strobes (note on the modulator's time-step stops). The run before it, of commit e8e29c7, without
+those steps and with the step bench stopping at slow_cold, took 30 min 2 s and 188.9 core-minutes
+with the modulator runs at 134.8, on the same free machine. The sum of a run moves by a few
+core-minutes from one run to the next, so the two differ in the load of their moments as much as
+in their decks.
