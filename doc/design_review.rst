@@ -282,8 +282,8 @@ so they had no fresh review of the plan.
      - high
      - The second cut gives the booster devices four times their area, its followers and their
        sources L of 1 and 2 um, and the pMOS cascodes L of 1 um, which also raises the gain at the
-       swing at fast_hot. The model then reads 78.70 dB at fast_hot (78.61 dB over seeds 9 to 16),
-       80.38 dB at typical and 81.37 dB at slow_cold. Seven recorded attempts show 80 dB at
+       swing at fast_hot. The model then reads 78.80 dB at fast_hot (78.79 dB over seeds 9 to 16),
+       80.36 dB at typical and 81.48 dB at slow_cold in the CI run of commit 76c658c. Seven recorded attempts show 80 dB at
        fast_hot out of reach without chopping or a change of the architecture (note on the SNDR
        margin at fast_hot).
      - The project row ``sndr_margin`` (80 dB at every corner), listed as unmet at fast_hot with its

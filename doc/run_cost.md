@@ -235,6 +235,4 @@ else running) ended with status 0 in 28 min 17 s, SIGNOFF OPEN for `chudsm` and 
 The modulator runs took 350 to 444 points a clock, with the 10 ps steps through the first three
 strobes (note on the modulator's time-step stops). The run before it, of commit e8e29c7, without
 those steps and with the step bench stopping at slow_cold, took 30 min 2 s and 188.9 core-minutes
-with the modulator runs at 134.8, on the same free machine. The sum of a run moves by a few
-core-minutes from one run to the next, so the two differ in the load of their moments as much as
-in their decks.
+with the modulator runs at 134.8, on the same free machine.

@@ -62,8 +62,9 @@ Noise terms are in dBFS. Peaks 5 to 7 are averaged over seeds 1 to 8. Over seeds
 
 ## Result
 
-80 dB at fast_hot is out of reach in this cell. The second cut reads 78.70 dB there (seeds 1 to 8),
-80.38 dB at typical and 81.37 dB at slow_cold. The in-band total at the -2.5 dBFS peak is about
+80 dB at fast_hot is out of reach in this cell. The second cut reads 78.80 dB there (seeds 1 to 8),
+80.36 dB at typical and 81.48 dB at slow_cold in the CI run of commit 76c658c, after its replica's
+fixed source was trimmed (note on the OTA sinks). The in-band total at the -2.5 dBFS peak is about
 -81.2 dBFS, and 80 dB needs -82.5 dBFS. With every device but the input pair silent the in-band term
 would fall by 2.8 dB and the peak rise to about 79.4 dB, so 80 dB needs both the pair's own flicker
 noise gone and a lower quantization floor. The pair's flicker needs a chopped first integrator, and
