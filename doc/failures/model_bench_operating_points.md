@@ -21,3 +21,19 @@ moved the clipped outputs by up to 28 mV.
 
 `signoff sim signoff/chudsm.toml model --corner typical,slow_cold,fast_hot --samples 0`, before and
 after the fix, extracted OTA, and the CI run of commit 75fe7c6.
+
+## The OTA's second cut
+
+With the second cut's larger booster devices the `.noise` deck's held operating point at typical
+failed its direct solve, every stepping method and its transient fallback check again (`make
+model` equivalent on the second cut's circuits, `signoff sim signoff/chudsm.toml model --corner
+typical,slow_cold,fast_hot --samples 0`, extracted OTA). The deck now starts the fold nodes at
+0.19 V and the booster outputs at 0.52 V with nodesets, and the solve converges directly at the
+three corners. The same circuits gave the same noise terms at fast_hot with and without the
+nodesets (-85.79 dBFS in band).
+
+The `step` bench, which solved an operating point at zero supply before its transient, failed at
+slow_cold on the second cut (CI run of commit e8e29c7): every stepping method and the transient
+fallback stopped with a time step too small. It now starts from every node at zero without an
+operating point, as the `modulator` deck does. In the CI run of commit 76c658c its row figure
+read 0.0059 V at slow_cold, 0.0092 V at typical and 0.0042 V at fast_hot.

@@ -135,6 +135,7 @@ chance. Watching the StrongARM's drain nodes as well did not help, because the r
 the fine steps.
 
 The guard now takes 10 ps steps for 8 ns after each rising edge of the first three clocks, about
-2,400 points in a run. 24-clock runs (`modulator_timing`, nominal and five mismatch samples at
-typical, slow_cold and fast_hot) then peaked at 1.37, 2.00 and 2.26 V. Over the 240 clocks of a
-`modulator` run the window adds about 3% of its points.
+2,400 points in a run. 24-clock runs (`modulator_timing`, five mismatch samples at typical,
+slow_cold and fast_hot, on the deck and circuits of commit 76c658c) then peaked at 1.37, 2.00 and 2.26 V. Over the 240 clocks of a
+`modulator` run the window adds about 3% of its points. In the CI run of commit 76c658c every one of
+the 18 `modulator` runs stayed at or under 2.34 V.

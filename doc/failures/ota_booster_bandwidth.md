@@ -45,8 +45,10 @@ The second cut therefore keeps the capacitors, and the rule stands unmet in the 
 
 ## Second cut
 
-`signoff sim signoff/chudsm.toml ota_loop --corner typical,slow_cold,fast_hot --samples 0`,
-extracted OTA of the second cut:
+`signoff sim signoff/chudsm.toml ota_loop --corner typical,slow_cold,fast_hot --samples 0` on the
+circuits of commit 0c51b6c, extracted OTA of the second cut before its replica's fixed source was
+trimmed. The CI run of commit 76c658c gives the same ratios and margins to the printed digits
+(datasheet, section Results):
 
 | Figure | slow_cold | typical | fast_hot |
 |---|---|---|---|
@@ -58,11 +60,11 @@ extracted OTA of the second cut:
 | differential loop phase margin, worst (deg) | 66.6 | 65.7 | 65.7 |
 | common-mode loop phase margin, worst (deg) | 73.9 | 73.1 | 73.8 |
 
-The doublet costs little of the settling figure. The first integrator settles to 0.0084% at
-slow_cold and its charge is linear to 0.02% (`int1_settle`), because the doublet's slow part is
+The doublet costs little of the settling figure. The first integrator settles to 0.0083% at
+slow_cold and its charge is linear to 0.02% (`int1_settle`, CI run of commit 76c658c), because the doublet's slow part is
 about the output change over β·A0 with the booster frozen, a few tenths of a percent that decay
 within the phase. OTA2's booster is slower still, and the second integrator's settling bench sees
 its doublet: 0.12%, 0.19% and 0.044% at typical, slow_cold and fast_hot, the larger on the small
-steps (`int2_settle`, extracted OTA), against 0.007% to 0.013% with the first cut's smaller booster
+steps (`int2_settle`, CI run of commit 76c658c, extracted OTA), against 0.007% to 0.013% with the first cut's smaller booster
 devices and the project row's 1%. Its effect on the loop's linearity is left to the clock-by-clock
 reading of the transistor loop.

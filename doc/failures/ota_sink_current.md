@@ -28,8 +28,7 @@ nonlinear in the step.
   ratio of 3.64 um the output common mode sat 10 mV low. At 3.3 um the common mode is centred: it
   runs from 10 mV lower at ff, 1.32 V and -40 C to 8 mV higher at ff, 1.32 V and 125 C, and
   `ota_loop` reads 0.4905 and 0.5077 V there in the worst OTA and phase, within its 10 mV check
-  with 0.5 mV to spare at -40 C (`signoff sim signoff/chudsm.toml ota_loop --corner
-  typical,slow_cold,fast_hot --samples 0`, extracted OTA). 3.2 um put fast_hot over the check and
+  with 0.5 mV to spare at -40 C (CI run of commit 76c658c, extracted OTA). 3.2 um put fast_hot over the check and
   3.4 um the cold corner.
 
 The two OTAs draw about 50 uA more at typical (schematic operating point of the bias and both OTAs,
@@ -38,17 +37,18 @@ The two OTAs draw about 50 uA more at typical (schematic operating point of the 
 ## Runs
 
 `int1_settle` prints the fold nodes' highest and lowest level and the booster outputs' lowest level
-from the first to the last measured step (±0.6 V and ±0.3 V a side from I1 at +0.14 V). Extracted
-OTA, `signoff sim signoff/chudsm.toml int1_settle --corner typical,slow_cold,fast_hot --samples 0`:
+from the first to the last measured step (±0.6 V and ±0.3 V a side from I1 at +0.14 V). The second
+cut's rows are from the CI run of commit 76c658c (extracted OTA), the first cut's from the deck run
+by hand on its schematic:
 
 | Figure | slow_cold | typical | fast_hot |
 |---|---|---|---|
 | fold node highest (V), first cut, schematic | 0.338 | 0.351 | 0.406 |
 | fold node lowest (V), first cut, schematic | 0.034 | 0.095 | 0.143 |
 | booster output lowest (V), first cut, schematic | 0.292 | 0.372 | 0.419 |
-| fold node highest (V), second cut, extracted | 0.230 | 0.256 | 0.313 |
-| fold node lowest (V), second cut, extracted | 0.101 | 0.123 | 0.152 |
-| booster output lowest (V), second cut, extracted | 0.505 | 0.496 | 0.493 |
+| fold node highest (V), second cut, extracted | 0.229 | 0.256 | 0.312 |
+| fold node lowest (V), second cut, extracted | 0.099 | 0.122 | 0.152 |
+| booster output lowest (V), second cut, extracted | 0.505 | 0.497 | 0.493 |
 
 At slow_cold, where the booster has about 0.65 of its typical current, the fold node now stays
 within 0.23 V and 0.10 V through the largest step, so the sink stays in saturation and the cascode
@@ -56,6 +56,6 @@ stays on, and the booster output stays near its rest level of about 0.5 V. The p
 `int1_fold_high`, `int1_fold_low` and `int1_booster_low` hold these levels at every corner.
 
 The planted fault `ota_sinks_below_tail` draws `xmpn` at 3.6 um, so the sinks carry 0.88 of the tail
-again. In a copy with the fault, extracted, `int1_settle` at typical gave a fold node highest of
+again. In a copy of commit 0c51b6c with the fault, extracted, `int1_settle` at typical gave a fold node highest of
 0.305 V, lowest of 0.106 V and a booster output lowest of 0.427 V, so the row
 `int1_booster_low_typical` (0.45 V) catches it while the fold rows do not.

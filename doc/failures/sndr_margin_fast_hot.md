@@ -10,7 +10,8 @@ in-band flicker noise, -84.4 dBFS, next to the quantization noise and distortion
 ## Breakdown
 
 Each device's part of the first integrator's in-band noise at fast_hot, from the `model` bench's
-noise deck (`.noise` estimate, the first cut's schematic and the second cut's extracted OTA):
+noise deck (`.noise` estimate, the first cut's schematic run by hand, and the second cut's extracted
+OTA on the circuits of commit 0c51b6c):
 
 | Devices | first cut | second cut |
 |---|---|---|
@@ -43,7 +44,8 @@ the terms alone.
 | 6 | 5 with booster devices at 4 um by 2 um and followers at 10 um by 1 um | 78.70 | -85.68 | -87.48 | -85.30 |
 | 7 | 6 with followers at 40 um by 1 um and pMOS cascodes at 160 um by 1 um, the second cut | 78.70 | -85.79 | -87.31 | -85.35 |
 
-Noise terms are in dBFS. Peaks 5 to 7 are averaged over seeds 1 to 8. Over seeds 9 to 16 they read
+Noise terms are in dBFS. Peaks 5 to 7 are averaged over seeds 1 to 8. Attempt 7 is commit 0c51b6c,
+and attempts 5 and 6 were working copies before it. Over seeds 9 to 16 they read
 78.13, 78.65 and 78.61 dB.
 
 - Attempt 1 took the followers' sources from 12% to under 1%, but the larger sink and source
