@@ -12,8 +12,7 @@ from model import bench, loop, spectrum  # noqa: E402
 def seed_peaks(parameters, seeds, amplitudes_dbfs=bench.AMPLITUDES_DBFS, osr=spectrum.OSR):
     """Each seed's own peak SNDR in dB and its amplitude in dBFS, over the bench's amplitudes."""
     amplitudes = 10 ** (np.array(amplitudes_dbfs) / 20)
-    tones = [spectrum.sine(amplitude, spectrum.CYCLES, spectrum.LENGTH, parameters.reference) for amplitude in amplitudes]
-    bits, _, _ = loop.run_batch(parameters, tones, seeds)
+    bits, _, _ = loop.run_batch(parameters, spectrum.tones(amplitudes, parameters.reference), seeds)
     peaks = []
     for column in range(len(seeds)):
         sndrs = [spectrum.sndr(bits[record, column], spectrum.CYCLES, osr)[0] for record in range(len(amplitudes))]

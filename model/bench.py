@@ -100,7 +100,7 @@ def amplitude_sweep(parameters, osr, amplitudes_dbfs=AMPLITUDES_DBFS, length=spe
     sources for the quantization noise and distortion alone.
     """
     amplitudes = 10 ** (np.array(amplitudes_dbfs) / 20)
-    tones = [spectrum.sine(amplitude, spectrum.CYCLES, length, parameters.reference) for amplitude in amplitudes]
+    tones = spectrum.tones(amplitudes, parameters.reference, length=length)
     bits, i1, i2 = loop.run_batch(parameters, tones, SEEDS + CHECK_SEEDS, quiet_seeds=SEEDS)
     noisy, check, quiet = np.split(bits, np.cumsum([len(SEEDS), len(CHECK_SEEDS)]), axis=1)
     found = {"bits": bits, "i1": i1, "i2": i2}

@@ -15,6 +15,11 @@ def sine(amplitude, cycles, length, full_scale=0.6):
     return amplitude * full_scale * np.sin(2 * np.pi * cycles * np.arange(length) / length)
 
 
+def tones(amplitudes, full_scale, cycles=CYCLES, length=LENGTH):
+    """One coherent sine record for each amplitude, a fraction of full scale."""
+    return [sine(amplitude, cycles, length, full_scale) for amplitude in amplitudes]
+
+
 @functools.lru_cache(maxsize=4)
 def blackman(length):
     """The periodic Blackman window: a coherent tone falls exactly into the five bins around its own."""
@@ -102,8 +107,7 @@ def sweep(parameters, amplitudes, seeds, cycles=CYCLES, length=LENGTH, osr=OSR):
 
     Every amplitude runs with every seed in one batch of the loop.
     """
-    tones = [sine(amplitude, cycles, length, parameters.reference) for amplitude in amplitudes]
-    bits, _, _ = run_batch(parameters, tones, seeds)
+    bits, _, _ = run_batch(parameters, tones(amplitudes, parameters.reference, cycles, length), seeds)
     return averaged_sweep(bits, cycles, osr)[0]
 
 
